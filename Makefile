@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+SOURCES := $(wildcard design/src/*.cir)
+SCHEMATICS := $(wildcard design/*.sch)
+NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.DELETE_ON_ERROR:
+.PHONY: all schematics check-schematics netlists test staircase
+
+all: netlists staircase
+
+schematics:
+	@test -n "$(SOURCES)" || { echo "no cell sources in design/src" >&2; exit 1; }
+	python3 design/schgen.py $(SOURCES) --out design
+
+check-schematics: schematics
+	@changed="$$(git status --porcelain --untracked-files=all -- 'design/*.sch')"; \
+	if [ -n "$$changed" ]; then \
+		echo "design/*.sch differ from design/src after regeneration:" >&2; \
+		echo "$$changed" >&2; \
+		git --no-pager diff --stat -- 'design/*.sch' >&2; \
+		exit 1; \
+	fi
+
+netlists: $(NETLISTS)
+	@test -n "$(NETLISTS)" || { echo "no schematics in design" >&2; exit 1; }
+
+# xschem can exit non-zero after writing a netlist (pins left open), so the
+# exit code is kept and .DELETE_ON_ERROR removes the partial output
+build/netlist/%.spice: design/%.sch
+	@mkdir -p $$HOME/.xschem build/netlist
+	cd design && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+		--rcfile $(XSCHEMRC) -o ../build/netlist $*.sch
+	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
+
+test: netlists
+	python3 -m pytest tests/
+	@test -n "$(CONFIGS)" || { echo "no signoff configuration in signoff/" >&2; exit 1; }
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+staircase: netlists
+	signoff sim signoff/sespa.toml pixel --corner tt
+	python3 tools/plot_staircase.py

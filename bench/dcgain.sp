@@ -1,0 +1,114 @@
+sespa open-loop dc gain over the output range, x4 range, amplifying phase
+.param range4=1
+.include spice/sespa.spice
+.include bench/parts/sespa_probed.spice
+.include bench/parts/adc_model.spice
+.include bench/parts/ac_setup.spice
+
+.control
+if $cm_found = 1
+set worst_db = 1000
+set levels_done = 0
+alter @v.xdut.xcore.vdmp[acmag] = 0.5
+alter @v.xdut.xcore.vdmn[acmag] = -0.5
+
+foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
+
+  * Illinois search of the differential summing-node bias, output at the level within 1 mV
+  set found = 0
+  set xa = -2e-3
+  set xb = 2e-3
+  let half = $xa/2
+  alter vsump dc = $sum_level + half
+  alter vsumn dc = $sum_level - half
+  op
+  let error = v(voutp) - v(voutn) - $level
+  set fa = "$&error"
+  let half = $xb/2
+  alter vsump dc = $sum_level + half
+  alter vsumn dc = $sum_level - half
+  op
+  let error = v(voutp) - v(voutn) - $level
+  set fb = "$&error"
+  set side = 0
+  set x = $xb
+  repeat 20
+    destroy all
+    let next = ($xa*($fb) - $xb*($fa))/(($fb) - ($fa))
+    set x = "$&next"
+    let half = next/2
+    alter vsump dc = $sum_level + half
+    alter vsumn dc = $sum_level - half
+    op
+    let error = v(voutp) - v(voutn) - $level
+    set f = "$&error"
+    if abs(error) lt 0.3e-3
+      set found = 1
+      break
+    end
+    let same = ($f)*($fb)
+    if same gt 0
+      set xb = $x
+      set fb = $f
+      if $side = 1
+        let scaled = ($fa)/2
+        set fa = "$&scaled"
+      end
+      set side = 1
+    else
+      set xa = $x
+      set fa = $f
+      if $side = 2
+        let scaled = ($fb)/2
+        set fb = "$&scaled"
+      end
+      set side = 2
+    end
+  end
+
+  if $found = 1
+    let common = (v(voutp) + v(voutn))/2 - v(vcm)
+    let reached = v(voutp) - v(voutn)
+    echo "level $level V: reached $&reached V with $x V at the summing nodes, common-mode error $&common V"
+
+    * stack margins at the end levels
+    let extreme = abs($level) gt 0.75
+    if extreme
+      echo "level $level V: gcp $&v(xdut.xcore.gcp_o) V, gnp $&v(xdut.xcore.gnp_o) V"
+      let m_sp = abs(@m.xdut.xcore.xota.xmsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xmsp.msky130_fd_pr__pfet_01v8[vdsat])
+      let m_sn = abs(@m.xdut.xcore.xota.xmsn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xmsn.msky130_fd_pr__pfet_01v8[vdsat])
+      let m_cp = abs(@m.xdut.xcore.xota.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      let m_cn = abs(@m.xdut.xcore.xota.xmcn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xmcn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      let m_np = @m.xdut.xcore.xota.xmnp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xmnp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let m_nn = @m.xdut.xcore.xota.xmnn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xmnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let m_kp = @m.xdut.xcore.xota.xmkp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xmkp.msky130_fd_pr__nfet_01v8[vdsat]
+      let m_kn = @m.xdut.xcore.xota.xmkn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xmkn.msky130_fd_pr__nfet_01v8[vdsat]
+      let m_tail = @m.xdut.xcore.xota.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+      let m_bn6 = @m.xdut.xcore.xboostn.xm6.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xboostn.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let m_bn8 = abs(@m.xdut.xcore.xboostn.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xboostn.xm8.msky130_fd_pr__pfet_01v8[vdsat])
+      let m_bp6 = abs(@m.xdut.xcore.xboostp.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xboostp.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      let m_bp8 = @m.xdut.xcore.xboostp.xm8.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xboostp.xm8.msky130_fd_pr__nfet_01v8[vdsat]
+      echo "level $level V, vds minus vdsat: sources $&m_sp $&m_sn, pmos cascodes $&m_cp $&m_cn, nmos cascodes $&m_np $&m_nn, sinks $&m_kp $&m_kn, tail $&m_tail"
+      echo "level $level V, vds minus vdsat of booster outputs: ncas cascode $&m_bn6 load $&m_bn8, pcas cascode $&m_bp6 load $&m_bp8"
+    end
+
+    * incremental gain at 100 Hz
+    ac lin 1 100 100
+    let gain = (v(voutp) - v(voutn))/(v(xdut.xcore.inp_o) - v(xdut.xcore.inn_o))
+    let gain_db = db(gain)
+    echo "level $level V: gain $&gain_db dB"
+    if gain_db lt $worst_db
+      set worst_db = "$&gain_db"
+    end
+    set levels_done = $level
+  else
+    echo "search failed at level $level V: error $f V"
+  end
+end
+
+if $levels_done = 0.8
+  echo "min_db = $worst_db"
+end
+end
+.endc
+.end
