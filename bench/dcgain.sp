@@ -9,67 +9,125 @@ sespa open-loop dc gain over the output range, x4 range, amplifying phase
 if $cm_found = 1
 set worst_db = 1000
 set levels_done = 0
-alter @v.xdut.xcore.vdmp[acmag] = 0.5
-alter @v.xdut.xcore.vdmn[acmag] = -0.5
+set input_x = 0
+set input_span = 2e-3
 
 foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
 
-  * Illinois search of the differential summing-node bias, output at the level within 1 mV
-  set found = 0
-  set xa = -2e-3
-  set xb = 2e-3
-  let half = $xa/2
-  alter vsump dc = $sum_level + half
-  alter vsumn dc = $sum_level - half
-  op
-  let error = v(voutp) - v(voutn) - $level
-  set fa = "$&error"
-  let half = $xb/2
-  alter vsump dc = $sum_level + half
-  alter vsumn dc = $sum_level - half
-  op
-  let error = v(voutp) - v(voutn) - $level
-  set fb = "$&error"
-  set side = 0
-  set x = $xb
-  repeat 20
-    destroy all
-    let next = ($xa*($fb) - $xb*($fa))/(($fb) - ($fa))
-    set x = "$&next"
-    let half = next/2
-    alter vsump dc = $sum_level + half
-    alter vsumn dc = $sum_level - half
+  * The differential and common-mode searches alternate, since each moves
+  * the other a little. Both start from the previous level's result.
+  set pass = 1
+  repeat 2
+
+    * ota input offset for the output level within 1 mV, Illinois search
+    set found = 0
+    let bound = $input_x - $input_span
+    set xa = "$&bound"
+    let bound = $input_x + $input_span
+    set xb = "$&bound"
+    let half = $xa/2
+    alter @v.xdut.xcore.vdmp[dc] = $input_offset_p + half
+    alter @v.xdut.xcore.vdmn[dc] = $input_offset_n - half
     op
     let error = v(voutp) - v(voutn) - $level
-    set f = "$&error"
-    if abs(error) lt 0.3e-3
-      set found = 1
-      break
-    end
-    let same = ($f)*($fb)
-    if same gt 0
-      set xb = $x
-      set fb = $f
-      if $side = 1
-        let scaled = ($fa)/2
-        set fa = "$&scaled"
+    set fa = "$&error"
+    let half = $xb/2
+    alter @v.xdut.xcore.vdmp[dc] = $input_offset_p + half
+    alter @v.xdut.xcore.vdmn[dc] = $input_offset_n - half
+    op
+    let error = v(voutp) - v(voutn) - $level
+    set fb = "$&error"
+    set side = 0
+    set x = $xb
+    repeat 20
+      destroy all
+      let next = ($xa*($fb) - $xb*($fa))/(($fb) - ($fa))
+      set x = "$&next"
+      let half = next/2
+      alter @v.xdut.xcore.vdmp[dc] = $input_offset_p + half
+      alter @v.xdut.xcore.vdmn[dc] = $input_offset_n - half
+      op
+      let error = v(voutp) - v(voutn) - $level
+      set f = "$&error"
+      if abs(error) lt 0.3e-3
+        set found = 1
+        break
       end
-      set side = 1
-    else
-      set xa = $x
-      set fa = $f
-      if $side = 2
-        let scaled = ($fb)/2
-        set fb = "$&scaled"
+      let same = ($f)*($fb)
+      if same gt 0
+        set xb = $x
+        set fb = $f
+        if $side = 1
+          let scaled = ($fa)/2
+          set fa = "$&scaled"
+        end
+        set side = 1
+      else
+        set xa = $x
+        set fa = $f
+        if $side = 2
+          let scaled = ($fb)/2
+          set fb = "$&scaled"
+        end
+        set side = 2
       end
-      set side = 2
     end
+    set input_x = $x
+    set input_span = 2e-5
+
+    * sink-gate offset again, for the common mode at this level
+    if $pass = 1
+      let bound = $cm_x - 0.02
+      set cm_xa = "$&bound"
+      let bound = $cm_x + 0.02
+      set cm_xb = "$&bound"
+      alter @v.xdut.xcore.vcm1[dc] = $cm_xa
+      op
+      let error = (v(voutp) + v(voutn))/2 - v(vcm)
+      set cm_fa = "$&error"
+      alter @v.xdut.xcore.vcm1[dc] = $cm_xb
+      op
+      let error = (v(voutp) + v(voutn))/2 - v(vcm)
+      set cm_fb = "$&error"
+      set cm_side = 0
+      repeat 20
+        destroy all
+        let next = ($cm_xa*($cm_fb) - $cm_xb*($cm_fa))/(($cm_fb) - ($cm_fa))
+        set cm_x = "$&next"
+        alter @v.xdut.xcore.vcm1[dc] = $cm_x
+        op
+        let error = (v(voutp) + v(voutn))/2 - v(vcm)
+        set cm_f = "$&error"
+        if abs(error) lt 0.5e-3
+          break
+        end
+        let same = ($cm_f)*($cm_fb)
+        if same gt 0
+          set cm_xb = $cm_x
+          set cm_fb = $cm_f
+          if $cm_side = 1
+            let scaled = ($cm_fa)/2
+            set cm_fa = "$&scaled"
+          end
+          set cm_side = 1
+        else
+          set cm_xa = $cm_x
+          set cm_fa = $cm_f
+          if $cm_side = 2
+            let scaled = ($cm_fb)/2
+            set cm_fb = "$&scaled"
+          end
+          set cm_side = 2
+        end
+      end
+    end
+    set pass = 2
   end
 
   if $found = 1
     let common = (v(voutp) + v(voutn))/2 - v(vcm)
     let reached = v(voutp) - v(voutn)
-    echo "level $level V: reached $&reached V with $x V at the summing nodes, common-mode error $&common V"
+    echo "level $level V: reached $&reached V with $x V at the ota inputs, common-mode error $&common V"
 
     * stack margins at the end levels
     let extreme = abs($level) gt 0.75
@@ -93,7 +151,11 @@ foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 
     end
 
     * incremental gain at 100 Hz
+    alter @v.xdut.xcore.vdmp[acmag] = 0.5
+    alter @v.xdut.xcore.vdmn[acmag] = -0.5
     ac lin 1 100 100
+    alter @v.xdut.xcore.vdmp[acmag] = 0
+    alter @v.xdut.xcore.vdmn[acmag] = 0
     let gain = (v(voutp) - v(voutn))/(v(xdut.xcore.inp_o) - v(xdut.xcore.inn_o))
     let gain_db = db(gain)
     echo "level $level V: gain $&gain_db dB"

@@ -3,7 +3,7 @@ sespa x4 offset, inputs shorted
 .include bench/parts/clocks.spice
 .include bench/parts/adc_model.spice
 
-.param vcmfb_start=0.6
+.param vcmfb_start=0.76
 .param input_cm=0.7 rin=200
 
 * supply, references and bias

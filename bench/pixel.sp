@@ -4,7 +4,7 @@ sespa pixel staircase in both ranges
 .include bench/parts/adc_model.spice
 .include bench/parts/pixel_model.spice
 
-.param vcmfb_start=0.6
+.param vcmfb_start=0.76
 
 * supply, references and bias
 vsupply vdd 0 {vdd}
@@ -50,7 +50,7 @@ xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2) v(gain4) v(vdd)
-tran 0.1n 4200n 0 0.2n
+tran 0.1n 4200n 0 0.1n
 
 let ind = v(vinp) - v(vinn)
 let outd = v(voutp) - v(voutn)

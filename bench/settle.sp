@@ -3,7 +3,7 @@ sespa x4 settling, -0.8 V to +0.8 V output step
 .include bench/parts/clocks.spice
 .include bench/parts/adc_model.spice
 
-.param vcmfb_start=0.6
+.param vcmfb_start=0.76
 .param input_cm=0.7 rin=200
 
 * supply, references and bias
@@ -33,6 +33,7 @@ xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2) v(gain4) v(vdd)
+save v(xdut.sump) v(xdut.sumn) v(xdut.xcore.xota.tail) v(xdut.xcore.vcmfb)
 tran 0.1n 1400n 0 0.2n
 
 let ind = v(vinp) - v(vinn)
@@ -44,6 +45,14 @@ let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt ind outd phi1p phi2p g4 supply
+
+* operating point at the end of the first amplifying phase, beside the ac benches' search
+meas tran op_time when v(phi2)=0.5*v(vdd) fall=1
+let at = op_time - 1n
+meas tran op_sump find v(xdut.sump) at=at
+meas tran op_sumn find v(xdut.sumn) at=at
+meas tran op_tail find v(xdut.xcore.xota.tail) at=at
+meas tran op_sink_gate find v(xdut.xcore.vcmfb) at=at
 .endc
 
 .end

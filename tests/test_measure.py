@@ -91,7 +91,7 @@ def figures(result):
 
 def assert_fails(result):
     assert result.returncode != 0
-    assert result.stderr.strip()
+    assert result.stderr.startswith("sespa_measure "), result.stderr
     assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
 
 
@@ -167,7 +167,7 @@ SLOPE = 1e6
 
 
 def staircase_wave(path, entries, full_scale_clip=None, drop_first_phi1=False, swap=False,
-                   drop=None):
+                   drop=None, gain_change=20 * NS):
     count = len(entries)
     phi1 = [phi1_phase(k) for k in range(count)]
     phi2 = [phi2_phase(k) for k in range(count)]
@@ -181,8 +181,9 @@ def staircase_wave(path, entries, full_scale_clip=None, drop_first_phi1=False, s
         window = (time >= base) & (time < base + PERIOD)
         ind[window] = vin + SLOPE * (time[window] - fall50(phi1[k]))
 
-        gain_points += [(base + 20 * NS, gain_points[-1][1]),
-                        (base + 20.5 * NS, VDD if gain == 4 else 0.0)]
+        if k:
+            gain_points += [(base + gain_change, gain_points[-1][1]),
+                            (base + gain_change + EDGE, VDD if gain == 4 else 0.0)]
 
         value = gain * vin + error
         if full_scale_clip is not None:
@@ -219,6 +220,15 @@ def test_samples_worst_in_either_order(tmp_path, errors):
     entries = [(4, 0.05, errors[0]), (4, -0.12, errors[1])]
     found = figures(run("samples", "--wave", staircase_wave(tmp_path / "w.txt", entries)))
     assert found["error_mv"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_samples_gain_read_at_sampling_instant(tmp_path):
+    # gain4 moves during the phi2 phase before each sample, so only its level at the phi1
+    # fall gives the right gain
+    entries = [(1, 0.30, 0.5e-3), (4, 0.10, 1.0e-3), (1, -0.20, 2.0e-3), (4, -0.15, 1.5e-3)]
+    path = staircase_wave(tmp_path / "w.txt", entries, gain_change=-60 * NS)
+    found = figures(run("samples", "--wave", path))
+    assert found["error_mv"] == pytest.approx(2.0, abs=1e-3)
 
 
 def test_samples_overrange_apart(tmp_path):
@@ -265,8 +275,7 @@ def test_samples_none_in_range_fails(tmp_path):
 def test_samples_swapped_clocks_change_the_answer(tmp_path):
     entries = [(4, 0.05, 1e-3), (4, -0.12, 3e-3), (1, 0.2, 1e-3)]
     result = run("samples", "--wave", staircase_wave(tmp_path / "w.txt", entries, swap=True))
-    if result.returncode == 0:
-        assert figures(result)["error_mv"] != pytest.approx(3.0, abs=0.5)
+    assert result.returncode != 0 or figures(result)["error_mv"] != pytest.approx(3.0, abs=0.5)
 
 
 # offset
@@ -313,7 +322,7 @@ def spike_peak(k):
     return 10e-3 * (k + 1)
 
 
-def power_wave(path, periods=8, sign=1.0):
+def power_wave(path, periods=8, sign=1.0, supply=1.71):
     phi1 = [phi1_phase(k) for k in range(periods)]
     stop = (periods - 1) * PERIOD + 150 * NS
     time = grid(stop)
@@ -325,13 +334,13 @@ def power_wave(path, periods=8, sign=1.0):
     current.append((stop, 1e-3))
 
     return write_wave(path, time, {
-        "phi1p": pwl(clock(phi1), time), "supply": constant(time, VDD),
+        "phi1p": pwl(clock(phi1), time), "supply": constant(time, supply),
         "ivdd": sign * pwl(current, time)})
 
 
-def power_answer(periods):
+def power_answer(periods, supply=1.71):
     charge = sum(spike_peak(k) * 4 * NS / 2 for k in periods)
-    return VDD * (1e-3 + charge / (len(periods) * PERIOD)) * 1e3
+    return supply * (1e-3 + charge / (len(periods) * PERIOD)) * 1e3
 
 
 def test_power_known_answer(tmp_path):

@@ -19,6 +19,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -80,7 +81,7 @@ def netlists(workdir):
     for source in sources:
         if not os.path.isfile(source):
             pytest.fail(f"{source} is missing")
-    done = _run(["python3", str(ROOT / "design" / "schgen.py"), *sources, "--out", str(sch)],
+    done = _run([sys.executable, str(ROOT / "design" / "schgen.py"), *sources, "--out", str(sch)],
                 ROOT, "schgen")
     if done.returncode != 0:
         pytest.fail(f"design/schgen.py exited {done.returncode}:\n{done.stderr}")

@@ -15,7 +15,10 @@ xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 
 * The summing nodes and the cmfb control have no dc path in this phase, so
 * each gets its level through 100 GOhm. Small-signal figures are read at
-* 100 Hz and above, far over the corner of these resistors.
+* 100 Hz and above, far over the corner of these resistors. At 85 C the
+* leakage of the off switches is stronger than these resistors, so the
+* searches set the dc value of the probes in series with the ota inputs and
+* the sink gates instead.
 rsump sump sump_src 100g
 rsumn sumn sumn_src 100g
 vsump sump_src 0 0.9
@@ -25,24 +28,31 @@ vcmfbsrc vcmfb_bias 0 0.75
 .control
 set num_threads=1
 
-* summing nodes at the reset level
+* ota inputs at the reset level, whatever the leakage does to the summing nodes
 op
 let level = v(xdut.vcmi)
 set sum_level = "$&level"
 alter vsump dc = $sum_level
 alter vsumn dc = $sum_level
+op
+let offset = $sum_level - v(sump)
+set input_offset_p = "$&offset"
+let offset = $sum_level - v(sumn)
+set input_offset_n = "$&offset"
+alter @v.xdut.xcore.vdmp[dc] = $input_offset_p
+alter @v.xdut.xcore.vdmn[dc] = $input_offset_n
 
-* Search of the cmfb source for an output common mode at vcm within 1 mV.
-* The common-mode gain is in the thousands, so a plain secant step leaves the
-* linear range; the Illinois variant keeps the root bracketed.
+* Search of the sink-gate offset for an output common mode at vcm within
+* 1 mV. The common-mode gain is in the thousands, so a plain secant step
+* leaves the linear range; the Illinois variant keeps the root bracketed.
 set cm_found = 0
-set cm_xa = 0.3
-set cm_xb = 1.3
-alter vcmfbsrc dc = $cm_xa
+set cm_xa = -0.5
+set cm_xb = 0.5
+alter @v.xdut.xcore.vcm1[dc] = $cm_xa
 op
 let error = (v(voutp) + v(voutn))/2 - v(vcm)
 set cm_fa = "$&error"
-alter vcmfbsrc dc = $cm_xb
+alter @v.xdut.xcore.vcm1[dc] = $cm_xb
 op
 let error = (v(voutp) + v(voutn))/2 - v(vcm)
 set cm_fb = "$&error"
@@ -55,7 +65,7 @@ if bracket lt 0
     destroy all
     let next = ($cm_xa*($cm_fb) - $cm_xb*($cm_fa))/(($cm_fb) - ($cm_fa))
     set cm_x = "$&next"
-    alter vcmfbsrc dc = $cm_x
+    alter @v.xdut.xcore.vcm1[dc] = $cm_x
     op
     let error = (v(voutp) + v(voutn))/2 - v(vcm)
     set cm_f = "$&error"
@@ -84,7 +94,14 @@ if bracket lt 0
   end
 end
 if $cm_found = 0
-  echo "operating point search failed: cmfb source $cm_x V, common-mode error $cm_f V"
+  echo "operating point search failed: sink-gate offset $cm_x V, common-mode error $cm_f V"
 end
-echo "operating point: cmfb source $cm_x V, common-mode error $cm_f V, summing nodes $sum_level V"
+let sink_gate = v(xdut.xcore.vcmfb_o)
+let sum_p = v(sump)
+let sum_n = v(sumn)
+let input_p = v(xdut.xcore.inp_o)
+let input_n = v(xdut.xcore.inn_o)
+let tail = v(xdut.xcore.xota.tail)
+echo "operating point: sink-gate offset $cm_x V, common-mode error $cm_f V, sink gate $&sink_gate V"
+echo "operating point: summing nodes $&sum_p V and $&sum_n V, ota inputs $&input_p V and $&input_n V (reset level $sum_level V), ota tail $&tail V"
 .endc

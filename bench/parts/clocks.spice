@@ -15,7 +15,7 @@ vhold hold vss pulse(0 1 {hold_cycle*clock_period+clock_period/2+clock_edge} {cl
 
 * drivers follow the supply, also while it ramps
 bphi1 drive1 vss v = v(supply,vss) * v(train1,vss) * (1 - v(hold,vss))
-bphi2 drive2 vss v = v(supply,vss) * max(v(train2,vss), v(hold,vss))
+bphi2 drive2 vss v = v(supply,vss) * (v(train2,vss) + v(hold,vss) - v(train2,vss)*v(hold,vss))
 rphi1 drive1 phi1 {clock_rsource}
 rphi2 drive2 phi2 {clock_rsource}
 
