@@ -7,9 +7,9 @@ NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all schematics check-schematics netlists test staircase
+.PHONY: all schematics check-schematics netlists test staircase settling
 
-all: netlists staircase
+all: netlists staircase settling
 
 schematics:
 	@test -n "$(SOURCES)" || { echo "no cell sources in design/src" >&2; exit 1; }
@@ -48,3 +48,7 @@ test: netlists
 staircase: netlists
 	signoff sim signoff/sespa.toml pixel --corner tt
 	python3 tools/plot_staircase.py
+
+settling: netlists
+	signoff sim signoff/sespa.toml settle --corner tt
+	python3 tools/plot_settling.py

@@ -7,17 +7,17 @@ sespa open-loop dc gain over the output range, x4 range, amplifying phase
 
 .control
 if $cm_found = 1
-set worst_db = 1000
-set levels_done = 0
+echo "level reached common gain_db" > levels.txt
 set input_x = 0
 set input_span = 2e-3
 
 foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
 
   * The differential and common-mode searches alternate, since each moves
-  * the other a little. Both start from the previous level's result.
-  set pass = 1
-  repeat 2
+  * the other a little, until both hold. Both start from the previous level's
+  * result.
+  set settled = 0
+  repeat 4
 
     * ota input offset for the output level within 1 mV, Illinois search
     set found = 0
@@ -76,7 +76,7 @@ foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 
     set input_span = 2e-5
 
     * sink-gate offset again, for the common mode at this level
-    if $pass = 1
+    if $found = 1
       let bound = $cm_x - 0.02
       set cm_xa = "$&bound"
       let bound = $cm_x + 0.02
@@ -120,14 +120,23 @@ foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 
           set cm_side = 2
         end
       end
+      let error = v(voutp) - v(voutn) - $level
+      let common = (v(voutp) + v(voutn))/2 - v(vcm)
+      if abs(error) lt 1e-3
+        if abs(common) lt 1e-3
+          set settled = 1
+          break
+        end
+      end
     end
-    set pass = 2
   end
 
-  if $found = 1
+  if $settled = 1
     let common = (v(voutp) + v(voutn))/2 - v(vcm)
     let reached = v(voutp) - v(voutn)
-    echo "level $level V: reached $&reached V with $x V at the ota inputs, common-mode error $&common V"
+    set reached_value = "$&reached"
+    set common_value = "$&common"
+    echo "level $level V: reached $reached_value V with $x V at the ota inputs, common-mode error $common_value V"
 
     * stack margins at the end levels
     let extreme = abs($level) gt 0.75
@@ -159,17 +168,10 @@ foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 
     let gain = (v(voutp) - v(voutn))/(v(xdut.xcore.inp_o) - v(xdut.xcore.inn_o))
     let gain_db = db(gain)
     echo "level $level V: gain $&gain_db dB"
-    if gain_db lt $worst_db
-      set worst_db = "$&gain_db"
-    end
-    set levels_done = $level
+    echo "$level $reached_value $common_value $&gain_db" >> levels.txt
   else
-    echo "search failed at level $level V: error $f V"
+    echo "search failed at level $level V: output error $f V, common-mode error $cm_f V"
   end
-end
-
-if $levels_done = 0.8
-  echo "min_db = $worst_db"
 end
 end
 .endc

@@ -122,7 +122,8 @@ def phases(wave, name):
     return pairs
 
 
-def settle(wave, phase):
+def step_phase(wave, phase):
+    """Start, end and final output of the held phi2 phase number phase."""
     rising, falling = crossings(wave, "phi2p")
     if not 1 <= phase <= rising.size:
         raise MeasureError(f"phi2p has {rising.size} rising edges, phase {phase} is asked for")
@@ -139,8 +140,11 @@ def settle(wave, phase):
     if end - start < FINAL_HOLD:
         raise MeasureError(f"phi2p phase {phase} is held {(end - start) * 1e9:.1f} ns, "
                            f"at least {FINAL_HOLD * 1e9:.0f} ns is needed for the final value")
+    return start, end, wave.at("outd", end - OUTPUT_LEAD)
 
-    final = wave.at("outd", end - OUTPUT_LEAD)
+
+def settle(wave, phase):
+    start, _, final = step_phase(wave, phase)
     return {name: abs(wave.at("outd", start + delay) - final) * 1e3
             for name, delay in SETTLE_INSTANTS.items()}
 

@@ -1,0 +1,89 @@
+Design notes
+============
+
+Each note records a design failure met while the first circuits were brought
+up, with its cause and the fix. Figures come from schematic simulations of the
+run named in the note.
+
+Bias headroom resistors too short
+---------------------------------
+
+The first operating point at tt put the OTA tail at a Vds of 0.15 V and the
+sinks at 0.14 V, both below Vdsat, and the DC gain read 73 dB. The
+res_high_po_0p35 resistors under the replicas in ``sespa_bias`` were 10 um
+long and dropped about 0.15 V instead of 0.3 V. They were lengthened to 20 um
+(24 um under the NMOS cascode replica), which put the tail at 0.24 V and the
+sink nodes at 0.21 V to 0.31 V over the corners, and the gain at mid-scale
+above 83 dB.
+
+Steered sinks too large for the CMFB capacitors
+-----------------------------------------------
+
+In the first whole-amplifier transient the output common mode sat at 0.53 V
+to 0.58 V in the amplifying phase, although the differential output was
+right. The CMFB-steered sinks were W = 40 um, L = 2 um per side, about
+0.9 pF of gate on the CMFB control node against 0.2 pF of sense capacitors.
+The capacitive division cut the common-mode loop gain and let each refresh
+correct only about a tenth of the error. The steered share was cut to
+W = 20 um per side and the fixed share raised to W = 100 um.
+
+Sink replica ratio
+------------------
+
+With the bias replicas at other drain voltages than the devices they mirror,
+the sinks took more current than the sources leave after the tail, and the
+CMFB control clamped at 0 V in a DC run with a common-mode servo. The sink
+replica in ``sespa_bias`` (M5) was widened from 4 um to 5 um, which puts the
+CMFB control within 15 mV of vnsnk at tt. Over the corners the control ends
+50 mV below to 63 mV above vnsnk, and since the switched-capacitor CMFB
+references vnsnk, that is also the output common-mode error. It uses most of
+the 80 mV stack margin at the corners. Cascoded replicas would remove it.
+
+Secant search left the linear range
+-----------------------------------
+
+The first operating-point search of the CMFB level was a plain secant. The
+common-mode gain is in the thousands, so its second step landed far outside
+the few millivolts where the output is not clipped, and the search divided by
+zero. The searches now use the Illinois variant of regula falsi, which keeps
+the root bracketed and converges in under 20 steps.
+
+Leakage beats the 100 GOhm bias resistors at 85 C
+-------------------------------------------------
+
+At ss_hot and ff_hot the CMFB search found no root, and ``dcgain`` read
+65 dB at the end levels. The leakage of the off switches at 85 C is far
+stronger than the 100 GOhm bias resistors, so the summing nodes settled near
+0.61 V instead of the 0.91 V reset level and the tail went into triode, and the
+CMFB source could not move its node. The searches now set the DC level of the
+series probes at the OTA inputs and at the sink gates, which puts the OTA
+inputs at the reset level whatever the leakage does. The resistors stay for
+the nodes' own levels. With this change ``dcgain`` reads 76.0 dB at ss_hot.
+
+Comparison operators in ngspice control scripts
+-----------------------------------------------
+
+In a ``let`` inside a ``.control`` block, ``>`` was taken as an output
+redirection, and an end-level test printed at every level. The control
+scripts use ``gt`` and ``lt`` throughout.
+
+Pixel staircase time step
+-------------------------
+
+The pixel run at tt stopped with "timestep too small" at a phi2 falling edge
+(3.9965 us), in x1 with a large negative sample. The maximum time step of
+that deck was lowered from 0.2 ns to 0.1 ns, which runs through. A smooth OR
+of the two phi2 pulses in the clock part, tried first, did not help but is
+kept, because a max() has a corner that the time-step control cannot
+resolve.
+
+Booster common-mode loop behind the gate probe
+----------------------------------------------
+
+The probe at the cascode gates does not break the common-mode loop of either
+booster, because each booster senses its own outputs upstream of the probe.
+In common mode the probe sees only the path through the main cascodes, whose
+loop gain stays below 0 dB at every frequency. ``boost.pm_deg`` therefore
+covers the differential loops of both boosters and the common-mode path
+through the cascodes, and the common-mode loops inside the boosters are not
+measured yet. They stand in ``signoff/pending``.

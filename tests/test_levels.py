@@ -1,0 +1,89 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOOL = os.path.join(ROOT, "tools", "sespa_levels.py")
+LEVELS = [round(-0.8 + 0.1 * index, 1) for index in range(17)]
+
+
+def write(path, gains, reached=None, common=None, header="level reached common gain_db"):
+    lines = [header]
+    for level, gain in gains.items():
+        lines.append(f"{level} {level if reached is None else reached.get(level, level)} "
+                     f"{0 if common is None else common.get(level, 0)} {gain}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(folder):
+    return subprocess.run([sys.executable, TOOL], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+
+
+def figure(output):
+    for line in output.splitlines():
+        if line.startswith("min_db ="):
+            return float(line.split("=")[1])
+    return None
+
+
+def bowl(ends, middle):
+    return {level: middle - (middle - ends) * (level / 0.8) ** 2 for level in LEVELS}
+
+
+def test_least_gain_is_at_the_worse_end(tmp_path):
+    gains = bowl(76.0, 90.0)
+    gains[0.8] = 74.5
+    write(tmp_path / "levels.txt", gains)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout) == pytest.approx(74.5, abs=1e-3)
+
+
+def test_worse_end_in_either_order(tmp_path):
+    gains = bowl(76.0, 90.0)
+    gains[-0.8] = 74.5
+    reversed_gains = dict(reversed(list(gains.items())))
+    write(tmp_path / "levels.txt", reversed_gains)
+    assert figure(run(tmp_path).stdout) == pytest.approx(74.5, abs=1e-3)
+    gains[-0.8], gains[0.8] = 76.0, 74.5
+    write(tmp_path / "levels.txt", gains)
+    assert figure(run(tmp_path).stdout) == pytest.approx(74.5, abs=1e-3)
+
+
+def test_a_dip_inside_the_range_counts(tmp_path):
+    gains = bowl(80.0, 90.0)
+    gains[0.3] = 60.0
+    write(tmp_path / "levels.txt", gains)
+    assert figure(run(tmp_path).stdout) == pytest.approx(60.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["missing_file", "missing_level", "repeated", "off_level",
+                                    "not_reached", "common", "garbled", "header", "nan"])
+def test_bad_levels_fail(tmp_path, damage):
+    gains = bowl(76.0, 90.0)
+    reached, common, header = None, None, "level reached common gain_db"
+    if damage == "missing_level":
+        del gains[0.5]
+    elif damage == "not_reached":
+        reached = {0.8: 0.7975}
+    elif damage == "common":
+        common = {-0.8: -0.0021}
+    elif damage == "header":
+        header = "level gain_db"
+    elif damage == "nan":
+        gains[0.1] = float("nan")
+    if damage != "missing_file":
+        write(tmp_path / "levels.txt", gains, reached, common, header)
+    path = tmp_path / "levels.txt"
+    if damage == "repeated":
+        path.write_text(path.read_text() + "0.2 0.2 0 88.0\n")
+    elif damage == "off_level":
+        path.write_text(path.read_text() + "0.85 0.85 0 88.0\n")
+    elif damage == "garbled":
+        path.write_text(path.read_text().replace("0.4 0.4", "0.4 O.4"))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert figure(result.stdout) is None

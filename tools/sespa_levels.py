@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Least open-loop gain over the output levels that the dcgain bench reached."""
+
+import argparse
+import math
+import os
+import sys
+
+LEVELS = [round(-0.8 + 0.1 * index, 1) for index in range(17)]
+LEVEL_TOLERANCE = 1e-3
+COMMON_TOLERANCE = 1e-3
+HEADER = ["level", "reached", "common", "gain_db"]
+
+
+class LevelError(Exception):
+    pass
+
+
+def read_levels(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise LevelError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0].split() != HEADER:
+        raise LevelError(f"{path}: the first line must be '{' '.join(HEADER)}'")
+
+    rows = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise LevelError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if len(values) != len(HEADER) or not all(math.isfinite(value) for value in values):
+            raise LevelError(f"{path}:{number}: expected four finite numbers")
+        level, reached, common, gain_db = values
+        key = round(level, 1)
+        if key not in LEVELS or abs(level - key) > 1e-9:
+            raise LevelError(f"{path}:{number}: {level} V is not one of the output levels")
+        if key in rows:
+            raise LevelError(f"{path}:{number}: level {key} V repeated")
+        if abs(reached - level) > LEVEL_TOLERANCE:
+            raise LevelError(f"{path}:{number}: output reached {reached} V for the {level} V level")
+        if abs(common) > COMMON_TOLERANCE:
+            raise LevelError(f"{path}:{number}: common-mode error {common} V at the {level} V level")
+        rows[key] = gain_db
+
+    missing = [level for level in LEVELS if level not in rows]
+    if missing:
+        raise LevelError(f"{path}: no gain at {', '.join(f'{level:+.1f}' for level in missing)} V")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--levels", default="levels.txt", help="file written by the dcgain bench")
+    args = parser.parse_args(argv)
+    path = args.levels
+    if not os.path.isabs(path):
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), path)
+    try:
+        rows = read_levels(path)
+    except LevelError as error:
+        print(f"sespa_levels: {error}", file=sys.stderr)
+        return 1
+    worst = min(rows, key=rows.get)
+    print(f"# least gain {rows[worst]:.2f} dB at {worst:+.1f} V, "
+          f"{rows[0.0]:.2f} dB at mid-scale")
+    print(f"min_db = {rows[worst]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,113 @@
+# SESPA
+
+SESPA is a switched-capacitor programmable-gain amplifier for the shared readout
+path of an image sensor, in SKY130. It samples the differential pixel signal
+from the column multiplexer with bottom-plate sampling on MIM capacitors and
+drives the chip's ADC at 5 MS/s, with gains of 1 and 4 chosen by a static pin.
+The amplifier is a fully differential, NMOS-input folded-cascode OTA whose
+cascodes are regulated by two differential boosters (gain boosting), with a
+switched-capacitor CMFB. The main figure is settling to 0.05 % of full scale
+(0.8 mV) within 80 ns in the x4 range.
+
+![SESPA block diagram](doc/block_diagram.png)
+
+## Results
+
+The table is `spec/table.md` of `signoff run signoff/sespa.toml`, run whole on
+this revision at the four corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and
+85 C; ff at 1.89 V and 85 C), with 30 mismatch samples for the offset row.
+Every figure comes from the schematic: the core is not drawn yet, so no figure
+is from an extracted layout, and the model rows have no model yet.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| settle, x4, 80 ns | at most 0.8 | 0.0033 | mV | ff_hot | met on the schematic |
+| settle_45ns (stretch) | at most 0.8 | 0.156 | mV | ss_hot | met on the schematic |
+| dc_gain, output within ±0.8 V | at least 74 | 76.0 | dB | ss_hot | met on the schematic |
+| phase_margin_x1 | at least 55 | 86.2 | deg | ff_hot | met on the schematic |
+| offset_sigma, x4, 30 samples | at most 2.5 | 2.03 | mV | tt | met on the schematic |
+| noise, OTA input at 1 MHz | at most 10 | 9.33 | nV/rtHz | ff_hot | met on the schematic |
+| sampled_noise (stretch, estimate from .noise) | no limit | 145.7 | uV | ff_hot | measured on the schematic |
+| power, tt, x4, 5 MS/s | at most 4.6 | 2.35 | mW | tt | met on the schematic |
+| function, short staircase | at most 4 | 0.36 | mV | ff_hot | met on the schematic |
+| function_typical, pixel staircase | at most 4 | 0.25 | mV | tt | met on the schematic |
+| startup | at most 4 | 0.32 | mV | ff_hot | met on the schematic |
+| cmfb_stability | at least 45 | 101.6 | deg | ss_cold | met on the schematic |
+| booster_stability | at least 45 | 64.1 | deg | ss_hot | met on the schematic |
+| booster_above_bandwidth | at least 1 | 1.66 |  | ff_hot | met on the schematic |
+| booster_below_folding_pole | at least 1 | 7.73 |  | ss_cold | met on the schematic |
+| settle_model | at most 0.8 |  | mV |  | not measured, no model yet |
+| model_agreement | at most 0.3 |  | mV |  | not measured, no model yet |
+| sfdr (stretch) | at least 70 |  | dB |  | not measured, no model yet |
+
+What is not built or not met stands in `signoff/pending`, which CI prints: the
+drawn core and its own configuration, the real-number model and its two rows,
+the datasheet, the four planted faults, the runs at the specification's
+crossings, the margin of the common-mode loops inside the boosters, and a
+per-corner CMFB start for the transient benches. `doc/design_review.rst` keeps
+the design review with the test that covers each finding, and
+`doc/design_notes.rst` the failures met on the way.
+
+## Set-up
+
+Two commands do all the set-up on a machine with the tools below:
+
+| Command | What it does |
+|---|---|
+| `make` | builds the schematics' netlists and runs the typical pixel staircase of the whole amplifier, then plots its samples against gain times the sampled input in `doc/staircase.png` |
+| `make test` | runs the project's own tests (`pytest`) and then `signoff run` on every configuration in `signoff/` |
+
+CI runs `.ci/run`, which installs what it needs, regenerates the schematics and
+checks that they match their sources, builds the netlists and calls
+`make test`. The whole CI run took about 5 minutes of wall time on 8 cores; its
+longest bench is `dcgain`, about 2 minutes a corner.
+
+![typical pixel staircase](doc/staircase.png)
+
+The staircase plot comes from the `pixel` bench at tt on the schematic.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is on the pending list) |
+| ngspice 45 | every bench |
+| xschem | netlists of the leaf cells, with the kit's symbols |
+| SKY130 (sky130A under `$PDK_ROOT`) | devices and models |
+| Python 3 with numpy, matplotlib and pytest | measurement, plots and tests (`requirements.txt`) |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `design/src/*.cir` | hand-written device lists of the seven leaf cells, with the reason for each size |
+| `design/*.sch` | xschem schematics generated from them by `design/schgen.py` |
+| `spice/` | hand-written upper levels, `sespa_core` (with its estimated wire loads) and `sespa` |
+| `bench/` | ngspice testbenches, one per figure source, and their shared parts in `bench/parts/` |
+| `tools/` | the waveform measurement used by the transient benches, and the plot scripts |
+| `tests/` | tests of the measurement and of the switches and phases, with their decks in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+
+## Blocks
+
+| Block | Function |
+|---|---|
+| `sespa_bias` | bias lines from the 20 uA input (the input pin is the tail gate line), cascode gate references and the summing-node reset level vcmi from replicas |
+| `sespa_ota` | NMOS-input folded cascode, 250 uA per input device, 600 uA PMOS sources, part of each sink steered by the CMFB |
+| `sespa_boost_ncas` | PMOS-input folded-cascode booster for the NMOS cascodes, with its own common-mode loop referenced to vcasn |
+| `sespa_boost_pcas` | NMOS-input folded-cascode booster for the PMOS cascodes, with its own common-mode loop referenced to vcasp |
+| `sespa_cmfb` | switched-capacitor CMFB, 0.1 pF sense and refresh capacitors per side |
+| `sespa_gain` | Cs1 (5 units), Cx (3 units) and Cf (2 units) of 0.25 pF per side, transmission-gate switches |
+| `sespa_phases` | early, late and complementary switch phases from phi1 and phi2, and Cx gating by gain4 |
+
+Top-level ports of `sespa`:
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | in | differential pixel signal, each 0.3 V to 1.1 V |
+| voutp, voutn | out | differential output around vcm, full scale -0.8 V to +0.8 V |
+| vcm | in | output common-mode reference from the ADC, 0.85 V |
+| phi1, phi2 | in | non-overlapping clocks, 5 MHz |
+| gain4 | in | range select, high for x4, changed only in the first half of phi1 |
+| ibias | in | 20 uA bias current into the pin |
+| vdd, vss | supply | 1.71 V to 1.89 V, -40 C to 85 C |
