@@ -54,7 +54,7 @@ Two commands do all the set-up on a machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the schematics' netlists and runs the typical pixel staircase of the whole amplifier, then plots its samples against gain times the sampled input in `doc/staircase.png` |
+| `make` | builds the schematics' netlists and runs the typical pixel staircase and x4 step of the whole amplifier, then plots them in `doc/staircase.png` and `doc/settling.png` |
 | `make test` | runs the project's own tests (`pytest`) and then `signoff run` on every configuration in `signoff/` |
 
 CI runs `.ci/run`, which installs what it needs, regenerates the schematics and
@@ -64,7 +64,17 @@ longest bench is `dcgain`, about 2 minutes a corner.
 
 ![typical pixel staircase](doc/staircase.png)
 
-The staircase plot comes from the `pixel` bench at tt on the schematic.
+The staircase plot comes from the `pixel` bench at tt on the schematic. The
+output samples of both ranges lie on gain times the sampled input, and the
+150 % overrange sample is marked apart.
+
+![x4 settling at typical](doc/settling.png)
+
+The settling plot comes from the `settle` bench at tt on the schematic: the
+distance of the differential output from its final value after the
+-0.8 V to +0.8 V step, against the 0.8 mV limit (dashed) and the 80 ns instant
+(dotted). The slow tail below about 3 uV, from 55 ns on, is the pole-zero
+doublet of the gain boosting.
 
 ## Tools
 
