@@ -44,24 +44,12 @@ foreach device xm2 xm3
   let share = onoise.m.xdut.xcore.xboostp.{$device}.msky130_fd_pr__nfet_01v8_lvt/gain*1e9
   echo "noise of pcas booster $device: $&share nV/rtHz"
 end
-echo "input_1mhz_nv = $&input_1mhz_nv"
+set density_value = "$&density"
 
 * integrated output noise of the amplifying phase
 noise v(voutp,voutn) v.xdut.xcore.vdmp dec 20 1k 10g
-let ota_output = onoise_total
-
-* Sampled-noise estimate of one x4 sample, input referred: kT/Cs of the
-* sampling and kT of the summing-node reset on each side, and the ota
-* noise of the amplifying phase divided by the gain. ngspice has no
-* periodic noise analysis, so this is an estimate from .noise.
-let kt = 1.380649e-23*($temperature + 273.15)
-let sampling = 2*kt/2e-12
-let reset = 2*kt*3.03e-12/(2e-12)^2
-let sampled = sqrt(sampling + reset + (ota_output/4)^2)
-let sampled_input_uv = sampled*1e6
-let ota_uv = ota_output/4*1e6
-echo "ota noise of the amplifying phase, input referred: $&ota_uv uV rms"
-echo "sampled_input_uv = $&sampled_input_uv"
+echo "celsius density output_rms" > noise.txt
+echo "$temperature $density_value $&onoise_total" >> noise.txt
 end
 .endc
 .end

@@ -60,6 +60,16 @@ series probes at the OTA inputs and at the sink gates, which puts the OTA
 inputs at the reset level whatever the leakage does. The resistors stay for
 the nodes' own levels. With this change ``dcgain`` reads 76.0 dB at ss_hot.
 
+Two fixed search passes left common-mode error at the end levels
+----------------------------------------------------------------
+
+With one differential search, one common-mode search and a second
+differential search per level, ``dcgain`` ended the -0.8 V level with 2.1 mV of
+common-mode error at tt, because the last differential step moved the common
+mode again. The two searches now alternate, up to four times, until both the
+output level and the common mode hold within 1 mV, and the level file that the
+figure is read from is refused when either does not.
+
 Comparison operators in ngspice control scripts
 -----------------------------------------------
 

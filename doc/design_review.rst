@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only
-the requirements and the plan. Each finding below was fixed in the plan before
-design work started, and no limit was eased. The last column names what in this
+The architecture was reviewed before any circuit was drawn, by reviewers who
+had only the requirements and the architecture. Each finding below was fixed in
+the architecture before design work started, and no limit was eased. The last column names what in this
 repository shows the fix holds. Where that test is not built yet, the row says
 so and the item stands in ``signoff/pending``.
 
@@ -91,7 +91,7 @@ so and the item stands in ``signoff/pending``.
      - The drawn core gets its own configuration of kind analog.
      - Not built yet: the core is not drawn. Listed in ``signoff/pending``.
    * - R10
-     - The plan ran every bench on the extracted core, while offset and noise
+     - The architecture ran every bench on the extracted core, while offset and noise
        are defined on the schematic.
      - low
      - The offset and noise benches keep the schematic after the core is

@@ -1,5 +1,3 @@
-* sespa: whole amplifier
-
 .include spice/sespa_core.spice
 
 .subckt sespa vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias vdd vss

@@ -1,5 +1,3 @@
-* sespa_core: the drawn core, ota with both boosters and the cmfb
-
 .subckt sespa_core inp inn outp outn vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vdd vss
 xota inp inn outp outn fnp fnn snp snn gcp gcn gnp gnn vtail vpsrc vnsnk vcmfb vdd vss sespa_ota
 xboostn snp snn gnp gnn vcasn vpsrc vnsnk vdd vss sespa_boost_ncas

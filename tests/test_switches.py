@@ -35,7 +35,7 @@ CELLS = ["sespa_gain", "sespa_phases"]
 # corner name -> (.lib section, temperature in C, vdd in V)
 CORNERS = {"tt": ("tt", 27, 1.8), "ss_cold": ("ss", -40, 1.71)}
 
-# on-resistance budget of each switch function, Ohm (working plan, "Gain network")
+# on-resistance budget of each switch function, Ohm (SESPA architecture, Switching and capacitors)
 BUDGETS = {
     "output reset": 85.0,          # gm R <= 0.3 with gm ~ 3.5 mS
     "bottom-plate short": 200.0,   # inside the loop
@@ -72,7 +72,7 @@ def workdir():
 
 @pytest.fixture(scope="session")
 def netlists(workdir):
-    """Generate the schematics and netlist them with xschem, as the plan does."""
+    """Generate the schematics and netlist them with xschem, as the Makefile does."""
     sch = workdir / "design"
     out = workdir / "netlist"
     sch.mkdir()

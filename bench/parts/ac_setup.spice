@@ -1,5 +1,3 @@
-* sespa_probed held in the amplifying phase, with its operating point searched
-
 vsupply vdd 0 {vdd}
 iref vdd ibias dc 20u
 vcmsrc vcm 0 0.85

@@ -1,5 +1,3 @@
-* sespa with loop probes, for the dc and ac testbenches
-
 * Every probe is a 0 V source in series and a current source in shunt, as in
 * Tian's loop-gain method. All are idle until a testbench alters their ac
 * values.

@@ -1,4 +1,3 @@
-* sespa_gain: capacitor network and transmission-gate switches, both sides
 .subckt sespa_gain vinp vinn sump sumn outp outn vcm vcmi p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss
 * capacitors, side p: top plates on sump
 Csp1 sump bsp cap_mim_m3_1 W=11 L=11 $ cs1 unit 1 of 5, 0.25 pf

@@ -1,4 +1,3 @@
-* sespa_phases: switch phases from phi1, phi2 and gain4
 .subckt sespa_phases phi1 phi2 gain4 p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss
 * input buffers
 MNi1 a1 phi1 vss vss nfet_01v8 W=1 L=0.15 nf=1 $ input stage, 10 ff on the phi1 pin
