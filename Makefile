@@ -7,9 +7,19 @@ NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all schematics check-schematics netlists test staircase settling
+.PHONY: all requirements schematics check-schematics netlists test staircase settling
 
-all: netlists staircase settling
+all: requirements netlists staircase settling
+
+# pip refuses a system python marked externally managed unless told to
+requirements: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	python3 -m pip install --quiet --root-user-action=ignore \
+		$$(python3 -c 'import os, sysconfig; print("--break-system-packages" if os.path.exists(os.path.join(sysconfig.get_path("stdlib"), "EXTERNALLY-MANAGED")) else "")') \
+		-r requirements.txt
+	touch $@
 
 schematics:
 	@test -n "$(SOURCES)" || { echo "no cell sources in design/src" >&2; exit 1; }
@@ -35,7 +45,7 @@ build/netlist/%.spice: design/%.sch
 		--rcfile $(XSCHEMRC) -o ../build/netlist $*.sch
 	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
 
-test: netlists
+test: requirements netlists
 	python3 -m pytest tests/
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration in signoff/" >&2; exit 1; }
 	@status=0; \

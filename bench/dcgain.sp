@@ -13,30 +13,41 @@ set input_span = 2e-3
 
 foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
 
-  * The differential and common-mode searches alternate, since each moves
-  * the other a little, until both hold. Both start from the previous level's
-  * result.
+  * The differential and common-mode searches alternate until both hold.
+  * Near the end levels each moves the other by tens of millivolts, and the
+  * pair converges by about a factor of four a pass. Both start from the
+  * previous level's result.
   set settled = 0
-  repeat 4
+  repeat 8
 
     * ota input offset for the output level within 1 mV, Illinois search
+    * from a bracket around the last result, widened when it holds no root
     set found = 0
-    let bound = $input_x - $input_span
-    set xa = "$&bound"
-    let bound = $input_x + $input_span
-    set xb = "$&bound"
-    let half = $xa/2
-    alter @v.xdut.xcore.vdmp[dc] = $input_offset_p + half
-    alter @v.xdut.xcore.vdmn[dc] = $input_offset_n - half
-    op
-    let error = v(voutp) - v(voutn) - $level
-    set fa = "$&error"
-    let half = $xb/2
-    alter @v.xdut.xcore.vdmp[dc] = $input_offset_p + half
-    alter @v.xdut.xcore.vdmn[dc] = $input_offset_n - half
-    op
-    let error = v(voutp) - v(voutn) - $level
-    set fb = "$&error"
+    set span = $input_span
+    repeat 2
+      let bound = $input_x - $span
+      set xa = "$&bound"
+      let bound = $input_x + $span
+      set xb = "$&bound"
+      let half = $xa/2
+      alter @v.xdut.xcore.vdmp[dc] = $input_offset_p + half
+      alter @v.xdut.xcore.vdmn[dc] = $input_offset_n - half
+      op
+      let error = v(voutp) - v(voutn) - $level
+      set fa = "$&error"
+      let half = $xb/2
+      alter @v.xdut.xcore.vdmp[dc] = $input_offset_p + half
+      alter @v.xdut.xcore.vdmn[dc] = $input_offset_n - half
+      op
+      let error = v(voutp) - v(voutn) - $level
+      set fb = "$&error"
+      let bracket = ($fa)*($fb)
+      if bracket lt 0
+        break
+      end
+      set input_x = 0
+      set span = 2e-3
+    end
     set side = 0
     set x = $xb
     repeat 20
@@ -72,23 +83,34 @@ foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 
         set side = 2
       end
     end
-    set input_x = $x
-    set input_span = 2e-5
+    if $found = 1
+      set input_x = $x
+      set input_span = 2e-5
+    end
 
     * sink-gate offset again, for the common mode at this level
     if $found = 1
-      let bound = $cm_x - 0.02
-      set cm_xa = "$&bound"
-      let bound = $cm_x + 0.02
-      set cm_xb = "$&bound"
-      alter @v.xdut.xcore.vcm1[dc] = $cm_xa
-      op
-      let error = (v(voutp) + v(voutn))/2 - v(vcm)
-      set cm_fa = "$&error"
-      alter @v.xdut.xcore.vcm1[dc] = $cm_xb
-      op
-      let error = (v(voutp) + v(voutn))/2 - v(vcm)
-      set cm_fb = "$&error"
+      set cm_span = 0.02
+      repeat 2
+        let bound = $cm_x - $cm_span
+        set cm_xa = "$&bound"
+        let bound = $cm_x + $cm_span
+        set cm_xb = "$&bound"
+        alter @v.xdut.xcore.vcm1[dc] = $cm_xa
+        op
+        let error = (v(voutp) + v(voutn))/2 - v(vcm)
+        set cm_fa = "$&error"
+        alter @v.xdut.xcore.vcm1[dc] = $cm_xb
+        op
+        let error = (v(voutp) + v(voutn))/2 - v(vcm)
+        set cm_fb = "$&error"
+        let bracket = ($cm_fa)*($cm_fb)
+        if bracket lt 0
+          break
+        end
+        set cm_x = 0
+        set cm_span = 0.5
+      end
       set cm_side = 0
       repeat 20
         destroy all

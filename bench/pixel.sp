@@ -4,7 +4,6 @@ sespa pixel staircase in both ranges
 .include bench/parts/adc_model.spice
 .include bench/parts/pixel_model.spice
 
-.param vcmfb_start=0.76
 
 * supply, references and bias
 vsupply vdd 0 {vdd}
@@ -44,8 +43,7 @@ vdriven drive_n 0 pwl(0 1.453 150n 1.453 152n 1.556 350n 1.556 352n 1.527
 xdut vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias vdd 0 sespa
 xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 
-* cmfb control voltage from the dc search
-.ic v(xdut.xcore.vcmfb)={vcmfb_start}
+.include bench/parts/cmfb_start.spice
 
 .control
 set num_threads=1

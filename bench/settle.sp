@@ -3,7 +3,6 @@ sespa x4 settling, -0.8 V to +0.8 V output step
 .include bench/parts/clocks.spice
 .include bench/parts/adc_model.spice
 
-.param vcmfb_start=0.76
 .param input_cm=0.7 rin=200
 
 * supply, references and bias
@@ -27,8 +26,7 @@ rinn drive_n vinn {rin}
 xdut vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias vdd 0 sespa
 xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 
-* cmfb control voltage from the dc search
-.ic v(xdut.xcore.vcmfb)={vcmfb_start}
+.include bench/parts/cmfb_start.spice
 
 .control
 set num_threads=1

@@ -58,17 +58,20 @@ stronger than the 100 GOhm bias resistors, so the summing nodes settled near
 CMFB source could not move its node. The searches now set the DC level of the
 series probes at the OTA inputs and at the sink gates, which puts the OTA
 inputs at the reset level whatever the leakage does. The resistors stay for
-the nodes' own levels. With this change ``dcgain`` reads 76.0 dB at ss_hot.
+the nodes' own levels.
 
-Two fixed search passes left common-mode error at the end levels
-----------------------------------------------------------------
+Fixed search passes left errors at the end levels
+-------------------------------------------------
 
 With one differential search, one common-mode search and a second
 differential search per level, ``dcgain`` ended the -0.8 V level with 2.1 mV of
 common-mode error at tt, because the last differential step moved the common
-mode again. The two searches now alternate, up to four times, until both the
-output level and the common mode hold within 1 mV, and the level file that the
-figure is read from is refused when either does not.
+mode again. Near the end levels each search moves the other's target by tens
+of millivolts, and an alternation converges by about a factor of four a pass,
+so four passes were still not enough at -0.7 V at ss_hot. The two searches now
+alternate up to eight times, until both the output level and the common mode
+hold within 1 mV, and the level file that the figure is read from is refused
+when either does not or a level is missing.
 
 Comparison operators in ngspice control scripts
 -----------------------------------------------
@@ -90,10 +93,28 @@ resolve.
 Booster common-mode loop behind the gate probe
 ----------------------------------------------
 
-The probe at the cascode gates does not break the common-mode loop of either
-booster, because each booster senses its own outputs upstream of the probe.
-In common mode the probe sees only the path through the main cascodes, whose
-loop gain stays below 0 dB at every frequency. ``boost.pm_deg`` therefore
-covers the differential loops of both boosters and the common-mode path
-through the cascodes, and the common-mode loops inside the boosters are not
-measured yet. They stand in ``signoff/pending``.
+The probe at the cascode gates at first did not break the common-mode loop of
+either booster, because each booster sensed its own outputs inside the cell,
+upstream of the probe. In common mode the probe saw only the path through the
+main cascodes, whose loop gain stayed below 0 dB. Each booster now takes its
+common-mode sense from two ports that ``sespa_core`` ties to the booster
+outputs, so the probe breaks the booster's own loop and the cascode path
+together.
+
+Measured this way, the common-mode loop of ``sespa_boost_ncas`` had 46 deg of
+margin at tt and ff_hot, against a 45 deg limit, with a crossover near 88 MHz.
+The second pole sat on the gates of its PMOS loads (L = 1 um). The loads and
+the two diodes of the sense were shortened to L = 0.5 um at the same W/L, which
+moves that pole up and lowers the loop gain, and the margin rose to 65 deg to
+71 deg over the corners. The booster's differential gain fell from 51 dB to
+45 dB, still above the 30 dB that the architecture asks of it.
+
+Cascodes in triode at the output extremes
+-----------------------------------------
+
+At the -0.8 V and +0.8 V levels at ss_hot, ``dcgain`` prints Vds minus Vdsat
+of -0.04 V on the NMOS cascode and -0.08 V on the PMOS cascode of the side that
+swings toward its rail. The boosters hold the incremental gain there at
+75.3 dB, 1.3 dB above the limit, against 90 dB at mid-scale. This is the
+tightest row of the first cut. Lower cascode Vdsat or a smaller common-mode
+error of the bias replicas would widen it.

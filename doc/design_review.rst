@@ -64,8 +64,10 @@ so and the item stands in ``signoff/pending``.
      - medium
      - The pole is taken with the cascode gates held at AC ground, and the
        peaking with the booster running is printed beside it.
-     - ``boost`` at every corner. The planted fault that must fail this row is
-       not built yet and is listed in ``signoff/pending``.
+     - ``boost`` at every corner, printing the peaking beside the pole. The
+       planted fault that must fail this row is not built yet and is listed in
+       ``signoff/pending``. The fault ``booster_pair_length`` fails the
+       neighbouring row, booster_above_bandwidth.
    * - R7
      - Held in the amplifying phase, the summing nodes and the CMFB control
        have no DC path, so the DC benches cannot hold their levels.
@@ -73,10 +75,11 @@ so and the item stands in ``signoff/pending``.
      - Each floating node gets its level through 100 GOhm from a bench
        source, bounded searches set the levels, and small-signal figures are
        read at 100 Hz and above.
-     - ``bench/parts/ac_setup.spice`` prints the searched operating point at
-       every corner; ``settle`` prints the same nodes at the end of its first
-       amplifying phase. The transients start from a fixed CMFB level, not a
-       per-corner search, which stands in ``signoff/pending``.
+     - ``bench/parts/ac_setup.spice`` prints the searched operating point of
+       the DC and AC benches at every corner; ``bench/parts/cmfb_start.spice``
+       searches the CMFB level that every transient starts from at its own
+       corner, and ``settle`` prints the same nodes at the end of its first
+       amplifying phase.
    * - R8
      - The first noise budget put source and sink Vdsat near 0.25 V, leaving
        10 to 60 mV of the stacks at ss_hot.

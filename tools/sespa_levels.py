@@ -2,9 +2,10 @@
 """Least open-loop gain over the output levels that the dcgain bench reached."""
 
 import argparse
-import math
 import os
 import sys
+
+from sespa_table import read_table
 
 LEVELS = [round(-0.8 + 0.1 * index, 1) for index in range(17)]
 LEVEL_TOLERANCE = 1e-3
@@ -17,23 +18,8 @@ class LevelError(Exception):
 
 
 def read_levels(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise LevelError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0].split() != HEADER:
-        raise LevelError(f"{path}: the first line must be '{' '.join(HEADER)}'")
-
     rows = {}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise LevelError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if len(values) != len(HEADER) or not all(math.isfinite(value) for value in values):
-            raise LevelError(f"{path}:{number}: expected four finite numbers")
+    for number, values in enumerate(read_table(path, HEADER, LevelError), 2):
         level, reached, common, gain_db = values
         key = round(level, 1)
         if key not in LEVELS or abs(level - key) > 1e-9:

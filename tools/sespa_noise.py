@@ -6,6 +6,8 @@ import math
 import os
 import sys
 
+from sespa_table import read_table
+
 BOLTZMANN = 1.380649e-23
 HEADER = ["celsius", "density", "output_rms"]
 
@@ -21,19 +23,10 @@ class NoiseError(Exception):
 
 
 def read_noise(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise NoiseError(f"cannot read {path}: {error.strerror}") from None
-    if len(lines) != 2 or lines[0].split() != HEADER:
-        raise NoiseError(f"{path}: expected the line '{' '.join(HEADER)}' and one line of values")
-    try:
-        values = [float(field) for field in lines[1].split()]
-    except ValueError:
-        raise NoiseError(f"{path}: not a number in '{lines[1].strip()}'") from None
-    if len(values) != 3 or not all(math.isfinite(value) for value in values):
-        raise NoiseError(f"{path}: expected three finite numbers")
+    rows = read_table(path, HEADER, NoiseError)
+    if len(rows) != 1:
+        raise NoiseError(f"{path}: expected one line of values, found {len(rows)}")
+    values = rows[0]
     celsius, density, output_rms = values
     if density <= 0 or output_rms <= 0 or celsius < -273.15:
         raise NoiseError(f"{path}: noise must be positive and the temperature physical")

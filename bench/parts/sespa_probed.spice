@@ -4,8 +4,8 @@
 
 .subckt sespa_core_probed inp inn outp outn vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vcmfb_bias vdd vss
 xota inp_o inn_o outp outn fnp fnn snp snn gcp_o gcn_o gnp_o gnn_o vtail vpsrc vnsnk vcmfb_o vdd vss sespa_ota
-xboostn snp snn gnp gnn vcasn vpsrc vnsnk vdd vss sespa_boost_ncas
-xboostp fnp fnn gcp gcn vcasp vtail vpsrc vdd vss sespa_boost_pcas
+xboostn snp snn gnp gnn gnp_o gnn_o vcasn vpsrc vnsnk vdd vss sespa_boost_ncas
+xboostp fnp fnn gcp gcn gcp_o gcn_o vcasp vtail vpsrc vdd vss sespa_boost_pcas
 xcmfb outp outn vcm vnsnk vcmfb p1 p1b p2 p2b vdd vss sespa_cmfb
 xwires inp inn outp outn fnp fnn snp snn gcp gcn gnp gnn vcmfb vss sespa_core_wires
 
@@ -20,7 +20,9 @@ vcm1 vcmfb_o vcmfb dc 0 ac 0
 icm1 vss vcmfb_o dc 0 ac 0
 rcmfb vcmfb_bias vcmfb 100g
 
-* booster loops at the cascode gates
+* Booster loops at the cascode gates. The common-mode sense of each booster
+* sits on the gate side of the probe, so the common-mode injection breaks the
+* booster's own common-mode loop together with the path through the cascodes.
 vbnp gnp_o gnp dc 0 ac 0
 vbnn gnn_o gnn dc 0 ac 0
 ibnp vss gnp_o dc 0 ac 0

@@ -1,4 +1,4 @@
-.subckt sespa_boost_pcas fnp fnn gcp gcn vcasp vtail vpsrc vdd vss
+.subckt sespa_boost_pcas fnp fnn gcp gcn sensep sensen vcasp vtail vpsrc vdd vss
 * tail
 M1 tail vtail vss vss nfet_01v8 W=6.4 L=1 $ 40 uA, two reference units
 * input pair
@@ -13,10 +13,10 @@ M7 gcn vcasp fn vdd pfet_01v8_lvt W=4.6 L=0.35 $ 10 uA at main cascode density
 * loads
 M8 gcp load vss vss nfet_01v8 W=3.4 L=2 $ 10 uA, set by the common-mode loop
 M9 gcn load vss vss nfet_01v8 W=3.4 L=2 $ 10 uA
-* common-mode sense
-M10 sense gcp senta vdd pfet_01v8_lvt W=1 L=0.5 $ small, 2.5 uA
+* common-mode sense, tapped from the outputs one level up
+M10 sense sensep senta vdd pfet_01v8_lvt W=1 L=0.5 $ small, 2.5 uA
 M11 load vcasp senta vdd pfet_01v8_lvt W=1 L=0.5 $ reference side
-M12 sense gcn sentb vdd pfet_01v8_lvt W=1 L=0.5 $ small, 2.5 uA
+M12 sense sensen sentb vdd pfet_01v8_lvt W=1 L=0.5 $ small, 2.5 uA
 M13 load vcasp sentb vdd pfet_01v8_lvt W=1 L=0.5 $ reference side
 M14 senta vpsrc vdd vdd pfet_01v8 W=2 L=1 $ 5 uA
 M15 sentb vpsrc vdd vdd pfet_01v8 W=2 L=1 $ 5 uA

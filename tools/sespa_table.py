@@ -1,0 +1,25 @@
+"""Plain tables that the benches write with echo: a header line, then numbers."""
+
+import math
+
+
+def read_table(path, header, error):
+    """Rows of finite floats under the given header; raise error otherwise."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror}") from None
+    if not lines or lines[0].split() != header:
+        raise error(f"{path}: the first line must be '{' '.join(header)}'")
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+            raise error(f"{path}:{number}: expected {len(header)} finite numbers")
+        rows.append(values)
+    return rows

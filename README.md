@@ -42,9 +42,9 @@ is from an extracted layout, and the model rows have no model yet.
 
 What is not built or not met stands in `signoff/pending`, which CI prints: the
 drawn core and its own configuration, the real-number model and its two rows,
-the datasheet, the four planted faults, the runs at the specification's
-crossings, the margin of the common-mode loops inside the boosters, and a
-per-corner CMFB start for the transient benches. `doc/design_review.rst` keeps
+the datasheet, three of the four planted faults (the one in place fails
+booster_above_bandwidth), the fault asked for by design review R6, and the runs
+at the specification's crossings. `doc/design_review.rst` keeps
 the design review with the test that covers each finding, and
 `doc/design_notes.rst` the failures met on the way.
 
