@@ -27,19 +27,21 @@ xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 
 .control
 set num_threads=1
-save v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2) v(gain4) v(vdd) v(xdut.p1e)
-tran 0.1n 600n 0 0.2n
+if $start_found = 1
+  save v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2) v(gain4) v(vdd) v(xdut.p1e)
+  tran 0.1n 600n 0 0.2n
 
-let ind = v(vinp) - v(vinn)
-let outd = v(voutp) - v(voutn)
-let phi1p = v(phi1)
-let phi2p = v(phi2)
-let g4 = v(gain4)
-let supply = v(vdd)
-let p1e = v(xdut.p1e)
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt ind outd phi1p phi2p g4 supply p1e
+  let ind = v(vinp) - v(vinn)
+  let outd = v(voutp) - v(voutn)
+  let phi1p = v(phi1)
+  let phi2p = v(phi2)
+  let g4 = v(gain4)
+  let supply = v(vdd)
+  let p1e = v(xdut.p1e)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata wave.txt ind outd phi1p phi2p g4 supply p1e
+end
 .endc
 
 .end

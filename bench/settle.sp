@@ -30,27 +30,29 @@ xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 
 .control
 set num_threads=1
-save v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2) v(gain4) v(vdd)
-save v(xdut.sump) v(xdut.sumn) v(xdut.xcore.xota.tail) v(xdut.xcore.vcmfb)
-tran 0.1n 1400n 0 0.2n
+if $start_found = 1
+  save v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2) v(gain4) v(vdd)
+  save v(xdut.sump) v(xdut.sumn) v(xdut.xcore.xota.tail) v(xdut.xcore.vcmfb)
+  tran 0.1n 1400n 0 0.2n
 
-let ind = v(vinp) - v(vinn)
-let outd = v(voutp) - v(voutn)
-let phi1p = v(phi1)
-let phi2p = v(phi2)
-let g4 = v(gain4)
-let supply = v(vdd)
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt ind outd phi1p phi2p g4 supply
+  let ind = v(vinp) - v(vinn)
+  let outd = v(voutp) - v(voutn)
+  let phi1p = v(phi1)
+  let phi2p = v(phi2)
+  let g4 = v(gain4)
+  let supply = v(vdd)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata wave.txt ind outd phi1p phi2p g4 supply
 
-* operating point at the end of the first amplifying phase, beside the ac benches' search
-meas tran op_time when v(phi2)=0.5*v(vdd) fall=1
-let at = op_time - 1n
-meas tran op_sump find v(xdut.sump) at=at
-meas tran op_sumn find v(xdut.sumn) at=at
-meas tran op_tail find v(xdut.xcore.xota.tail) at=at
-meas tran op_sink_gate find v(xdut.xcore.vcmfb) at=at
+  * operating point at the end of the first amplifying phase, beside the ac benches' search
+  meas tran op_time when v(phi2)=0.5*v(vdd) fall=1
+  let at = op_time - 1n
+  meas tran op_sump find v(xdut.sump) at=at
+  meas tran op_sumn find v(xdut.sumn) at=at
+  meas tran op_tail find v(xdut.xcore.xota.tail) at=at
+  meas tran op_sink_gate find v(xdut.xcore.vcmfb) at=at
+end
 .endc
 
 .end

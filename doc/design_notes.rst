@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each note records a design failure met while the first circuits were brought
-up, with its cause and the fix. Figures come from schematic simulations of the
-run named in the note.
+up, with its cause and the fix. Its figures come from the schematic, in the
+ngspice runs at the corner named in the note that met the failure. Those runs
+were made while designing and are not kept, and the sign-off figures are in
+the README.
 
 Bias headroom resistors too short
 ---------------------------------
@@ -73,6 +75,20 @@ alternate up to eight times, until both the output level and the common mode
 hold within 1 mV, and the level file that the figure is read from is refused
 when either does not or a level is missing.
 
+Start search of the transients railed with mismatch
+---------------------------------------------------
+
+The first search of the CMFB level that the transients start from held the
+clocks in the amplifying phase and fixed the summing nodes together. With
+mismatch the OTA offset then drove the outputs to a rail, and 14 of the 30
+samples of ``offset`` found no root and started from the edge of the bracket
+(1.3 V). The search now reads the operating point at t = 0, in phi1, where the
+output-reset switches hold the outputs at vcm and the summing nodes sit at
+vcmi. The common-mode current of the OTA shows there as the drop across the
+reset switches, and the level at which it vanishes is the one at which the
+output common mode equals vcm in the amplifying phase. A transient whose search
+fails no longer runs, so the bench gives no figure.
+
 Comparison operators in ngspice control scripts
 -----------------------------------------------
 
@@ -85,10 +101,10 @@ Pixel staircase time step
 
 The pixel run at tt stopped with "timestep too small" at a phi2 falling edge
 (3.9965 us), in x1 with a large negative sample. The maximum time step of
-that deck was lowered from 0.2 ns to 0.1 ns, which runs through. A smooth OR
-of the two phi2 pulses in the clock part, tried first, did not help but is
-kept, because a max() has a corner that the time-step control cannot
-resolve.
+that deck was lowered from 0.2 ns to 0.1 ns, which runs through. The max() that
+first joined the two phi2 pulses of the clock part was replaced by a product
+form without a corner. That alone did not cure the stop, but the product
+form is kept.
 
 Booster common-mode loop behind the gate probe
 ----------------------------------------------

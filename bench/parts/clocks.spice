@@ -1,9 +1,5 @@
 .param clock_period=200n clock_phase=97n clock_edge=0.5n clock_rsource=100
 
-* clock_static = 1 holds phi1 low and phi2 high, for an operating point of
-* the amplifying phase
-.param clock_static=0
-
 .subckt sespa_clocks phi1 phi2 supply vss hold_cycle=0 hold_periods=0
 
 * Phi1 starts high, so the operating point is found in the reset phase.
@@ -18,8 +14,8 @@ vhold hold vss pulse(0 1 {hold_cycle*clock_period+clock_period/2+clock_edge} {cl
 + {hold_periods*clock_period+clock_phase-5*clock_edge} {1})
 
 * drivers follow the supply, also while it ramps
-bphi1 drive1 vss v = v(supply,vss) * v(train1,vss) * (1 - v(hold,vss)) * (1 - clock_static)
-bphi2 drive2 vss v = v(supply,vss) * (1 - (1 - v(train2,vss)) * (1 - v(hold,vss)) * (1 - clock_static))
+bphi1 drive1 vss v = v(supply,vss) * v(train1,vss) * (1 - v(hold,vss))
+bphi2 drive2 vss v = v(supply,vss) * (1 - (1 - v(train2,vss)) * (1 - v(hold,vss)))
 rphi1 drive1 phi1 {clock_rsource}
 rphi2 drive2 phi2 {clock_rsource}
 

@@ -1,20 +1,15 @@
-* The transient starts from the cmfb level at which the output common mode
-* equals vcm in the amplifying phase at this corner. The search holds the
-* clocks in that phase and reads the initial operating point of a short
-* transient, in which .ic fixes the cmfb node and the summing nodes, so each
-* step must reload the circuit.
-.param vcmfb_start=0.76 summing_start=0.9
-.ic v(xdut.xcore.vcmfb)={vcmfb_start} v(xdut.sump)={summing_start} v(xdut.sumn)={summing_start}
+* The transient starts from the cmfb level at which the ota's own common mode
+* equals vcm at this corner and sample. At t = 0 the clocks are in phi1, the
+* outputs are reset to vcm and the summing nodes to vcmi, as in the amplifying
+* phase, so the common-mode current of the ota shows as the drop across the
+* output-reset switches. The search reads the initial operating point of a
+* short transient, in which .ic fixes the cmfb node, and finds the level at
+* which that drop vanishes. Each step must reload the circuit for .ic.
+.param vcmfb_start=0.76
+.ic v(xdut.xcore.vcmfb)={vcmfb_start}
 
 .control
 set num_threads=1
-alterparam clock_static=1
-reset
-op
-let level = v(xdut.vcmi)
-set summing_level = "$&level"
-alterparam summing_start = $summing_level
-
 set start_found = 0
 set start_xa = 0.3
 set start_xb = 1.3
@@ -33,7 +28,7 @@ set start_f = $start_fb
 set start_side = 0
 let bracket = ($start_fa)*($start_fb)
 if bracket lt 0
-  repeat 20
+  repeat 30
     destroy all
     let next = ($start_xa*($start_fb) - $start_xb*($start_fa))/(($start_fb) - ($start_fa))
     set start_x = "$&next"
@@ -42,7 +37,12 @@ if bracket lt 0
     tran 10p 20p
     let error = (v(voutp)[0] + v(voutn)[0])/2 - v(vcm)[0]
     set start_f = "$&error"
-    if abs(error) lt 0.5e-3
+    let width = abs($start_xb - $start_xa)
+    if abs(error) lt 1e-6
+      set start_found = 1
+      break
+    end
+    if width lt 1e-4
       set start_found = 1
       break
     end
@@ -67,10 +67,8 @@ if bracket lt 0
   end
 end
 if $start_found = 1
-  echo "operating point: cmfb level $start_x V, common-mode error $start_f V, summing nodes $summing_level V"
+  echo "operating point: cmfb level $start_x V, drop across the output reset $start_f V"
 else
-  echo "operating point search failed: cmfb level $start_x V, common-mode error $start_f V"
+  echo "operating point search failed: cmfb level $start_x V, drop across the output reset $start_f V"
 end
-alterparam clock_static=0
-reset
 .endc
