@@ -78,8 +78,8 @@ so and the item stands in ``signoff/pending``.
      - ``bench/parts/ac_setup.spice`` prints the searched operating point of
        the DC and AC benches at every corner; ``bench/parts/cmfb_start.spice``
        searches the CMFB level that every transient starts from at its own
-       corner and mismatch sample, and ``settle`` prints the same nodes at the end of its first
-       amplifying phase.
+       corner and mismatch sample, and ``settle`` prints the same nodes at the
+       end of its first amplifying phase.
    * - R8
      - The first noise budget put source and sink Vdsat near 0.25 V, leaving
        10 to 60 mV of the stacks at ss_hot.
