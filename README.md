@@ -11,31 +11,34 @@ switched-capacitor CMFB. The main figure is settling to 0.05 % of full scale
 
 ![SESPA block diagram](doc/block_diagram.png)
 
+The block diagram is drawn by `tools/plot_block_diagram.py`.
+
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/sespa.toml`, run whole on
 this revision at the four corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and
-85 C; ff at 1.89 V and 85 C), with 30 mismatch samples for the offset row.
+85 C; ff at 1.89 V and 85 C), with 30 mismatch samples at tt for the offset row.
 Every figure comes from the schematic: the core is not drawn yet, so no figure
-is from an extracted layout, and the model rows have no model yet.
+is from an extracted layout, and the model rows have no model yet. The run
+ended in SIGNOFF OPEN, with the planted fault caught.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| settle, x4, 80 ns | at most 0.8 | 0.0033 | mV | ff_hot | met on the schematic |
-| settle_45ns (stretch) | at most 0.8 | 0.156 | mV | ss_hot | met on the schematic |
-| dc_gain, output within ±0.8 V | at least 74 | 76.0 | dB | ss_hot | met on the schematic |
+| settle, x4, 80 ns | at most 0.8 | 0.0029 | mV | ff_hot | met on the schematic |
+| settle_45ns (stretch) | at most 0.8 | 0.147 | mV | ss_hot | met on the schematic |
+| dc_gain, output within ±0.8 V | at least 74 | 75.3 | dB | ss_hot | met on the schematic |
 | phase_margin_x1 | at least 55 | 86.2 | deg | ff_hot | met on the schematic |
-| offset_sigma, x4, 30 samples | at most 2.5 | 2.03 | mV | tt | met on the schematic |
+| offset_sigma, x4, 30 samples | at most 2.5 | 2.04 | mV | tt | met on the schematic |
 | noise, OTA input at 1 MHz | at most 10 | 9.33 | nV/rtHz | ff_hot | met on the schematic |
-| sampled_noise (stretch, estimate from .noise) | no limit | 145.7 | uV | ff_hot | measured on the schematic |
+| sampled_noise (stretch, estimate from .noise) | no limit | 145.6 | uV | ff_hot | measured on the schematic |
 | power, tt, x4, 5 MS/s | at most 4.6 | 2.35 | mW | tt | met on the schematic |
 | function, short staircase | at most 4 | 0.36 | mV | ff_hot | met on the schematic |
 | function_typical, pixel staircase | at most 4 | 0.25 | mV | tt | met on the schematic |
-| startup | at most 4 | 0.32 | mV | ff_hot | met on the schematic |
-| cmfb_stability | at least 45 | 101.6 | deg | ss_cold | met on the schematic |
-| booster_stability | at least 45 | 64.1 | deg | ss_hot | met on the schematic |
+| startup | at most 4 | 0.33 | mV | ff_hot | met on the schematic |
+| cmfb_stability | at least 45 | 101.5 | deg | ss_cold | met on the schematic |
+| booster_stability | at least 45 | 62.1 | deg | ss_cold | met on the schematic |
 | booster_above_bandwidth | at least 1 | 1.66 |  | ff_hot | met on the schematic |
-| booster_below_folding_pole | at least 1 | 7.73 |  | ss_cold | met on the schematic |
+| booster_below_folding_pole | at least 1 | 7.67 |  | ss_cold | met on the schematic |
 | settle_model | at most 0.8 |  | mV |  | not measured, no model yet |
 | model_agreement | at most 0.3 |  | mV |  | not measured, no model yet |
 | sfdr (stretch) | at least 70 |  | dB |  | not measured, no model yet |
@@ -59,18 +62,21 @@ Two commands do all the set-up on a machine with the tools below:
 
 CI runs `.ci/run`, which installs what it needs, regenerates the schematics and
 checks that they match their sources, builds the netlists and calls
-`make test`. The whole CI run took about 5 minutes of wall time on 8 cores; its
-longest bench is `dcgain`, about 2 minutes a corner.
+`make test`. The whole CI run takes about 5 minutes of wall time on 8 cores.
+Its longest bench is `dcgain`, which took from 75 s at tt to 197 s at ss_hot in
+the run of the results table.
 
 ![typical pixel staircase](doc/staircase.png)
 
-The staircase plot comes from the `pixel` bench at tt on the schematic. The
+The staircase plot is drawn by `tools/plot_staircase.py` from the `pixel`
+bench at tt on the schematic. The
 output samples of both ranges lie on gain times the sampled input, and the
 150 % overrange sample is marked apart.
 
 ![x4 settling at typical](doc/settling.png)
 
-The settling plot comes from the `settle` bench at tt on the schematic: the
+The settling plot is drawn by `tools/plot_settling.py` from the `settle` bench
+at tt on the schematic: the
 distance of the differential output from its final value after the
 -0.8 V to +0.8 V step, against the 0.8 mV limit (dashed) and the 80 ns instant
 (dotted). The slow tail below about 3 uV, from 55 ns on, is the pole-zero
