@@ -2,10 +2,9 @@
 """Least open-loop gain over the output levels that the dcgain bench reached."""
 
 import argparse
-import os
 import sys
 
-from sespa_table import read_table
+from sespa_table import in_run_folder, read_table
 
 LEVELS = [round(-0.8 + 0.1 * index, 1) for index in range(17)]
 LEVEL_TOLERANCE = 1e-3
@@ -42,9 +41,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--levels", default="levels.txt", help="file written by the dcgain bench")
     args = parser.parse_args(argv)
-    path = args.levels
-    if not os.path.isabs(path):
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), path)
+    path = in_run_folder(args.levels)
     try:
         rows = read_levels(path)
     except LevelError as error:

@@ -3,10 +3,11 @@
 
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
+
+from sespa_table import in_run_folder
 
 PROBE_COLUMNS = ["vx1", "ix1", "vx2", "ix2"]
 
@@ -116,11 +117,6 @@ def current_pole(record):
     return found[0][2], peaking
 
 
-def in_folder(path):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    return path if os.path.isabs(path) else os.path.join(folder, path)
-
-
 def describe(name, low_db, results):
     if not results:
         return f"# {name}: {low_db:.1f} dB at the lowest frequency, no 0 dB crossing"
@@ -129,7 +125,7 @@ def describe(name, low_db, results):
 
 
 def command_margin(args):
-    record = read_record(in_folder(args.loop), PROBE_COLUMNS)
+    record = read_record(in_run_folder(args.loop), PROBE_COLUMNS)
     low_db, results = margins(record)
     print(describe(args.loop, low_db, results))
     if not results:
@@ -138,13 +134,13 @@ def command_margin(args):
 
 
 def command_boost(args):
-    bandwidth = closed_loop_bandwidth(read_record(in_folder(args.bandwidth), PROBE_COLUMNS))
+    bandwidth = closed_loop_bandwidth(read_record(in_run_folder(args.bandwidth), PROBE_COLUMNS))
     print(f"# x1 closed-loop bandwidth {bandwidth:.4g} Hz")
 
     worst = None
     unity = {}
     for path in args.differential + args.common:
-        low_db, results = margins(read_record(in_folder(path), PROBE_COLUMNS))
+        low_db, results = margins(read_record(in_run_folder(path), PROBE_COLUMNS))
         print(describe(path, low_db, results))
         if path in args.differential:
             if not results:
@@ -155,8 +151,8 @@ def command_boost(args):
     if worst is None:
         raise LoopError("no booster loop crosses 0 dB")
 
-    pole, _ = current_pole(read_record(in_folder(args.fold_held), ["iout"]))
-    _, peaking = current_pole(read_record(in_folder(args.fold_running), ["iout"]))
+    pole, _ = current_pole(read_record(in_run_folder(args.fold_held), ["iout"]))
+    _, peaking = current_pole(read_record(in_run_folder(args.fold_running), ["iout"]))
     print(f"# folding pole {pole:.4g} Hz with the cascode gates held, "
           f"peaking {peaking:.2f} dB with the boosters running")
     print(f"# booster unity-gain frequencies: "

@@ -3,10 +3,9 @@
 
 import argparse
 import math
-import os
 import sys
 
-from sespa_table import read_table
+from sespa_table import in_run_folder, read_table
 
 BOLTZMANN = 1.380649e-23
 HEADER = ["celsius", "density", "output_rms"]
@@ -51,9 +50,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--noise", default="noise.txt", help="file written by the noise bench")
     args = parser.parse_args(argv)
-    path = args.noise
-    if not os.path.isabs(path):
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), path)
+    path = in_run_folder(args.noise)
     try:
         celsius, density, output_rms = read_noise(path)
     except NoiseError as error:

@@ -1,6 +1,7 @@
 """Plain tables that the benches write with echo: a header line, then numbers."""
 
 import math
+import os
 
 
 def read_table(path, header, error):
@@ -23,3 +24,8 @@ def read_table(path, header, error):
             raise error(f"{path}:{number}: expected {len(header)} finite numbers")
         rows.append(values)
     return rows
+
+
+def in_run_folder(path):
+    """A relative path is taken in the run folder that signoff names in SIGNOFF_DIR."""
+    return path if os.path.isabs(path) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), path)
