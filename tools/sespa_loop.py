@@ -2,12 +2,11 @@
 """Loop-gain figures of the ac benches, from the probe records of the deck."""
 
 import argparse
-import math
 import sys
 
 import numpy as np
 
-from sespa_table import in_run_folder
+from sespa_table import in_run_folder, read_table
 
 PROBE_COLUMNS = ["vx1", "ix1", "vx2", "ix2"]
 
@@ -18,32 +17,10 @@ class LoopError(Exception):
 
 def read_record(path, columns):
     """Read a wrdata file of complex vectors: frequency, then re and im of each."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise LoopError(f"cannot read {path}: {error.strerror}") from None
-    if len(lines) < 3:
+    header = ["frequency"] + [name for name in columns for _ in range(2)]
+    rows = read_table(path, header, LoopError)
+    if len(rows) < 2:
         raise LoopError(f"{path}: fewer than two frequency points")
-
-    header = lines[0].split()
-    expected = ["frequency"] + [name for name in columns for _ in range(2)]
-    if header != expected:
-        raise LoopError(f"{path}: header {' '.join(header)} is not {' '.join(expected)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise LoopError(f"{path}:{number}: {len(fields)} fields where the header "
-                            f"names {len(expected)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise LoopError(f"{path}:{number}: value is not finite")
-        rows.append(values)
 
     data = np.array(rows)
     frequency = data[:, 0]
