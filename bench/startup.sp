@@ -30,7 +30,7 @@ rinn drive_n vinn {rin}
 xdut vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias vdd 0 sespa
 xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 
-.ic v(xdut.xcore.vcmfb)={vcmfb_start}
+.ic v(xdut.vcmfb)={vcmfb_start}
 
 .control
 set num_threads=1

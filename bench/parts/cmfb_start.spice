@@ -6,7 +6,7 @@
 * short transient, in which .ic fixes the cmfb node, and finds the level at
 * which that drop vanishes. Each step must reload the circuit for .ic.
 .param vcmfb_start=0.76
-.ic v(xdut.xcore.vcmfb)={vcmfb_start}
+.ic v(xdut.vcmfb)={vcmfb_start}
 
 .control
 set num_threads=1
