@@ -7,7 +7,7 @@ xota inp_o inn_o outp outn fnp fnn snp snn gcp_o gcn_o gnp_o gnn_o vtail vpsrc v
 xboostn snp snn gnp gnn gnp_o gnn_o vcasn vpsrc vnsnk vdd vss sespa_boost_ncas
 xboostp fnp fnn gcp gcn gcp_o gcn_o vcasp vtail vpsrc vdd vss sespa_boost_pcas
 xcmfb outp outn vcm vnsnk vcmfb p1 p1b p2 p2b vdd vss sespa_cmfb
-xwires inp inn outp outn fnp fnn snp snn gcp gcn gnp gnn vcmfb vss sespa_core_wires
+xwires inp inn outp outn fnp fnn snp snn gcp gcn gnp gnn vcmfb vcmfb_o vss sespa_core_wires
 
 * differential loop at the ota inputs
 vdmp inp_o inp dc 0 ac 0
