@@ -7,7 +7,7 @@ NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all requirements schematics check-schematics netlists test staircase settling
+.PHONY: all requirements schematics check-schematics netlists test staircase settling crossings mismatch
 
 all: requirements netlists staircase settling
 
@@ -62,3 +62,10 @@ staircase: netlists
 settling: netlists
 	signoff sim signoff/sespa.toml settle --corner tt
 	python3 tools/plot_settling.py
+
+# sweeps outside CI; the generated reports keep failures too
+crossings: netlists
+	python3 tools/sweep_report.py crossings --out doc/crossings.rst
+
+mismatch: netlists
+	python3 tools/sweep_report.py mismatch --out doc/mismatch.rst

@@ -1,0 +1,94 @@
+from pathlib import Path
+
+import pytest
+
+import sweep_report
+from sweep_report import ReportError, mismatch_report, parse_sim, worst_directions
+
+CASES = Path(__file__).resolve().parent / "cases" / "sweep"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def test_corner_figures_and_rows():
+    figures, spreads, rows = parse_sim(read("settle_corner.txt"), "settle", "ss_cold_rclow")
+    assert figures["error_mv"] == pytest.approx(0.0002029)
+    assert figures["error_45ns_mv"] == pytest.approx(0.0062493)
+    assert spreads == {}
+    assert rows["settle"].startswith("met on the schematic")
+
+
+def test_other_corner_is_not_taken():
+    with pytest.raises(ReportError, match="no figure printed"):
+        parse_sim(read("settle_corner.txt"), "settle", "tt")
+
+
+def test_mismatch_spread():
+    figures, spreads, _ = parse_sim(read("settle_samples.txt"), "settle", "tt")
+    assert figures["error_mv"] == pytest.approx(0.0014839)
+    low, high, sigma = spreads["error_mv"]
+    assert (low, high) == pytest.approx((0.0022717, 0.0044559))
+    assert sigma == pytest.approx(0.00109)
+
+
+def test_simulation_error_gives_no_figure():
+    with pytest.raises(ReportError, match="unknown subckt"):
+        parse_sim(read("dcgain_error.txt"), "dcgain", "ss_hot_rclow")
+
+
+def test_garbled_spread_fails():
+    text = "settle tt mismatch: error_mv=0.002..0.004(sigma\n"
+    with pytest.raises(ReportError, match="unread mismatch figure"):
+        parse_sim(text, "settle", "tt")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ReportError, match="not a number"):
+        parse_sim("settle tt: error_mv=0.0.1\n", "settle", "tt")
+
+
+def test_empty_output_fails():
+    with pytest.raises(ReportError):
+        parse_sim("", "settle", "tt")
+
+
+def test_worst_follows_the_bound(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "a"\nfigure = "settle.error_mv"\nmax = 0.8\n'
+                      '[[spec]]\nname = "b"\nfigure = "dcgain.min_db"\nmin = 74\n')
+    directions = worst_directions(limits)
+    assert directions == {"settle.error_mv": "max", "dcgain.min_db": "min"}
+
+    results = [(("settle", "tt"), ({}, {"error_mv": (0.3, 0.5, 0.1)}, {})),
+               (("dcgain", "tt"), ({}, {"min_db": (76.0, 80.0, 1.0)}, {}))]
+    text = mismatch_report(results, directions, 30)
+    settle = next(line for line in text.splitlines() if line.startswith("settle.error_mv"))
+    dcgain = next(line for line in text.splitlines() if line.startswith("dcgain.min_db"))
+    assert settle.split()[4] == "0.5"
+    assert dcgain.split()[4] == "76"
+
+    # the same spreads with least and greatest swapped in magnitude
+    results = [(("settle", "tt"), ({}, {"error_mv": (0.5, 0.9, 0.1)}, {})),
+               (("dcgain", "tt"), ({}, {"min_db": (70.0, 76.0, 1.0)}, {}))]
+    text = mismatch_report(results, directions, 30)
+    assert "0.9" in next(line for line in text.splitlines() if line.startswith("settle."))
+    assert next(line for line in text.splitlines()
+                if line.startswith("dcgain.")).split()[4] == "70"
+
+
+def test_failed_bench_is_recorded():
+    results = [(("startup", "tt"), ReportError("startup at tt: no figure printed"))]
+    text = mismatch_report(results, {}, 30)
+    assert "startup" in text and "no figure printed" in text
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        worst_directions(tmp_path / "absent.toml")
+
+
+def test_locked_config_names_exist():
+    assert (sweep_report.ROOT / sweep_report.LOCKED_CONFIG).is_file()
+    assert (sweep_report.ROOT / sweep_report.CROSSING_CONFIG).is_file()
