@@ -9,11 +9,15 @@ TOOL = os.path.join(ROOT, "tools", "sespa_levels.py")
 LEVELS = [round(-0.8 + 0.1 * index, 1) for index in range(17)]
 
 
-def write(path, gains, reached=None, common=None, header="level reached common gain_db"):
+HEADER = "level reached common balance gain_db"
+
+
+def write(path, gains, reached=None, balance=None, header=HEADER, common=None):
     lines = [header]
     for level, gain in gains.items():
         lines.append(f"{level} {level if reached is None else reached.get(level, level)} "
-                     f"{0 if common is None else common.get(level, 0)} {gain}")
+                     f"{0.012 if common is None else common.get(level, 0.012)} "
+                     f"{0 if balance is None else balance.get(level, 0)} {gain}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -60,28 +64,37 @@ def test_a_dip_inside_the_range_counts(tmp_path):
     assert figure(run(tmp_path).stdout) == pytest.approx(60.0, abs=1e-3)
 
 
+def test_common_mode_error_is_reported_not_judged(tmp_path):
+    common = {level: 0.015 + 0.05 * level for level in LEVELS}
+    write(tmp_path / "levels.txt", bowl(76.0, 90.0), common=common)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "-25.0 mV at -0.8 V to +55.0 mV at +0.8 V" in result.stdout
+    assert figure(result.stdout) == pytest.approx(76.0, abs=1e-3)
+
+
 @pytest.mark.parametrize("damage", ["missing_file", "missing_level", "repeated", "off_level",
-                                    "not_reached", "common", "garbled", "header", "nan"])
+                                    "not_reached", "balance", "garbled", "header", "nan"])
 def test_bad_levels_fail(tmp_path, damage):
     gains = bowl(76.0, 90.0)
-    reached, common, header = None, None, "level reached common gain_db"
+    reached, balance, header = None, None, HEADER
     if damage == "missing_level":
         del gains[0.5]
     elif damage == "not_reached":
         reached = {0.8: 0.7975}
-    elif damage == "common":
-        common = {-0.8: -0.0021}
+    elif damage == "balance":
+        balance = {-0.8: -0.0021}
     elif damage == "header":
-        header = "level gain_db"
+        header = "level reached common gain_db"
     elif damage == "nan":
         gains[0.1] = float("nan")
     if damage != "missing_file":
-        write(tmp_path / "levels.txt", gains, reached, common, header)
+        write(tmp_path / "levels.txt", gains, reached, balance, header)
     path = tmp_path / "levels.txt"
     if damage == "repeated":
-        path.write_text(path.read_text() + "0.2 0.2 0 88.0\n")
+        path.write_text(path.read_text() + "0.2 0.2 0.012 0 88.0\n")
     elif damage == "off_level":
-        path.write_text(path.read_text() + "0.85 0.85 0 88.0\n")
+        path.write_text(path.read_text() + "0.85 0.85 0.012 0 88.0\n")
     elif damage == "garbled":
         path.write_text(path.read_text().replace("0.4 0.4", "0.4 O.4"))
     result = run(tmp_path)

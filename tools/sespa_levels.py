@@ -8,8 +8,8 @@ from sespa_table import in_run_folder, read_table
 
 LEVELS = [round(-0.8 + 0.1 * index, 1) for index in range(17)]
 LEVEL_TOLERANCE = 1e-3
-COMMON_TOLERANCE = 1e-3
-HEADER = ["level", "reached", "common", "gain_db"]
+BALANCE_TOLERANCE = 1e-3
+HEADER = ["level", "reached", "common", "balance", "gain_db"]
 
 
 class LevelError(Exception):
@@ -17,9 +17,9 @@ class LevelError(Exception):
 
 
 def read_levels(path):
-    rows = {}
+    rows, commons = {}, {}
     for number, values in enumerate(read_table(path, HEADER, LevelError), 2):
-        level, reached, common, gain_db = values
+        level, reached, common, balance, gain_db = values
         key = round(level, 1)
         if key not in LEVELS or abs(level - key) > 1e-9:
             raise LevelError(f"{path}:{number}: {level} V is not one of the output levels")
@@ -27,14 +27,16 @@ def read_levels(path):
             raise LevelError(f"{path}:{number}: level {key} V repeated")
         if abs(reached - level) > LEVEL_TOLERANCE:
             raise LevelError(f"{path}:{number}: output reached {reached} V for the {level} V level")
-        if abs(common) > COMMON_TOLERANCE:
-            raise LevelError(f"{path}:{number}: common-mode error {common} V at the {level} V level")
+        if abs(balance) > BALANCE_TOLERANCE:
+            raise LevelError(f"{path}:{number}: the cmfb is off balance by {balance} V "
+                             f"at the {level} V level")
         rows[key] = gain_db
+        commons[key] = common
 
     missing = [level for level in LEVELS if level not in rows]
     if missing:
         raise LevelError(f"{path}: no gain at {', '.join(f'{level:+.1f}' for level in missing)} V")
-    return rows
+    return rows, commons
 
 
 def main(argv=None):
@@ -43,13 +45,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = in_run_folder(args.levels)
     try:
-        rows = read_levels(path)
+        rows, commons = read_levels(path)
     except LevelError as error:
         print(f"sespa_levels: {error}", file=sys.stderr)
         return 1
     worst = min(rows, key=rows.get)
     print(f"# least gain {rows[worst]:.2f} dB at {worst:+.1f} V, "
           f"{rows[0.0]:.2f} dB at mid-scale")
+    low, high = min(commons, key=commons.get), max(commons, key=commons.get)
+    print(f"# output common mode from vcm {commons[low] * 1e3:+.1f} mV at {low:+.1f} V "
+          f"to {commons[high] * 1e3:+.1f} mV at {high:+.1f} V")
     print(f"min_db = {rows[worst]:.4f}")
     return 0
 
