@@ -1,38 +1,41 @@
-sespa booster loops, folding pole and x1 bandwidth, amplifying phase
+sespa booster loops, folding poles and x1 bandwidth, amplifying phase
 .param range4=0
-.include spice/sespa.spice
-.include bench/parts/sespa_probed.spice
+.include bench/parts/sespa_leaves.spice
 .include bench/parts/adc_model.spice
 .include bench/parts/ac_setup.spice
 
-* ac short of the outputs for the folding pole, idle until altered
+* The booster loops can only be broken inside the core, so every figure of
+* this bench comes from the leaf schematics, the x1 bandwidth included.
+xdut vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias sump sumn vcmfb vdd 0 sespa_loops_leaves
+
+* ac short of the outputs for the folding poles, idle until altered
 vshortp voutp shortp 0
 vshortn voutn shortn 0
 cshortp shortp 0 1e-18
 cshortn shortn 0 1e-18
 
 .control
-if $cm_found = 1
+if $op_found = 1
 set wr_singlescale
 set wr_vecnames
 set sweep = "dec 40 1k 10g"
 
 * x1 differential loop, for the closed-loop bandwidth
-alter @v.xdut.xcore.vdmp[acmag] = 1
-alter @v.xdut.xcore.vdmn[acmag] = -1
+alter @v.xdut.vdmp[acmag] = 1
+alter @v.xdut.vdmn[acmag] = -1
 ac $sweep
 set plot_voltage = "$curplot"
-alter @v.xdut.xcore.vdmp[acmag] = 0
-alter @v.xdut.xcore.vdmn[acmag] = 0
-alter @i.xdut.xcore.idmp[acmag] = 1
-alter @i.xdut.xcore.idmn[acmag] = -1
+alter @v.xdut.vdmp[acmag] = 0
+alter @v.xdut.vdmn[acmag] = 0
+alter @i.xdut.idmp[acmag] = 1
+alter @i.xdut.idmn[acmag] = -1
 ac $sweep
-alter @i.xdut.xcore.idmp[acmag] = 0
-alter @i.xdut.xcore.idmn[acmag] = 0
-let vx1 = ({$plot_voltage}.v(xdut.xcore.inp_o) - {$plot_voltage}.v(xdut.xcore.inn_o))/2
-let ix1 = ({$plot_voltage}.i(v.xdut.xcore.vdmp) - {$plot_voltage}.i(v.xdut.xcore.vdmn))/2
-let vx2 = (v(xdut.xcore.inp_o) - v(xdut.xcore.inn_o))/2
-let ix2 = (i(v.xdut.xcore.vdmp) - i(v.xdut.xcore.vdmn))/2
+alter @i.xdut.idmp[acmag] = 0
+alter @i.xdut.idmn[acmag] = 0
+let vx1 = ({$plot_voltage}.v(xdut.inp) - {$plot_voltage}.v(xdut.inn))/2
+let ix1 = ({$plot_voltage}.i(v.xdut.vdmp) - {$plot_voltage}.i(v.xdut.vdmn))/2
+let vx2 = (v(xdut.inp) - v(xdut.inn))/2
+let ix2 = (i(v.xdut.vdmp) - i(v.xdut.vdmn))/2
 wrdata loop_x1.txt vx1 ix1 vx2 ix2
 
 * booster loops at the cascode gates, differential (-1) and common mode (1)
@@ -70,23 +73,37 @@ foreach index 1 2
   end
 end
 
-* folding pole, cascode gates at ac ground and outputs shorted
+* Folding poles with the outputs shorted: the current gain from the pmos
+* cascode sources (fnp, fnn) and from the nmos cascode sources (snp, snn) to
+* the outputs, each with its cascode gates at ac ground, then with the
+* boosters running for the peaking.
 alter cshortp = 1
 alter cshortn = 1
-alter @i.xdut.xcore.ifnp[acmag] = 1
-alter @i.xdut.xcore.ifnn[acmag] = -1
-alter c.xdut.xcore.chp = 1
-alter c.xdut.xcore.chn = 1
-ac $sweep
-let iout = (i(vshortp) - i(vshortn))/2
-wrdata fold_held.txt iout
-
-* the same with the boosters running, for the peaking
-alter c.xdut.xcore.chp = 1e-18
-alter c.xdut.xcore.chn = 1e-18
-ac $sweep
-let iout = (i(vshortp) - i(vshortn))/2
-wrdata fold_running.txt iout
+foreach index 1 2
+  if $index = 1
+    set node = f
+    set hold = h
+    set name = pmos
+  else
+    set node = s
+    set hold = n
+    set name = nmos
+  end
+  alter @i.xdut.xcore.i{$node}np[acmag] = 1
+  alter @i.xdut.xcore.i{$node}nn[acmag] = -1
+  alter c.xdut.xcore.c{$hold}p = 1
+  alter c.xdut.xcore.c{$hold}n = 1
+  ac $sweep
+  let iout = (i(vshortp) - i(vshortn))/2
+  wrdata {$name}_fold_held.txt iout
+  alter c.xdut.xcore.c{$hold}p = 1e-18
+  alter c.xdut.xcore.c{$hold}n = 1e-18
+  ac $sweep
+  let iout = (i(vshortp) - i(vshortn))/2
+  wrdata {$name}_fold_running.txt iout
+  alter @i.xdut.xcore.i{$node}np[acmag] = 0
+  alter @i.xdut.xcore.i{$node}nn[acmag] = 0
+end
 end
 .endc
 .end

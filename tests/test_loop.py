@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -147,19 +148,25 @@ def test_current_pole_and_peaking():
     assert pole > 5e8
 
 
-def boost_case(folder, first_gain, second_gain):
+def boost_case(folder, first_gain, second_gain, pmos_pole=2e9, nmos_pole=3e9):
     write_probe(folder / "x1.txt", two_pole(1000, 1e5, 1e15))
     write_probe(folder / "first.txt", two_pole(first_gain, 1e6, 6e8))
     write_probe(folder / "second.txt", two_pole(second_gain, 1e6, 6e8))
     write_probe(folder / "common.txt", two_pole(0.1, 1e6, 6e8))
-    write_complex(folder / "held.txt", {"iout": 1 / (1 + 1j * FREQUENCY / 2e9)})
-    write_complex(folder / "running.txt", {"iout": 1 / (1 + 1j * FREQUENCY / 3e9)})
+    write_complex(folder / "pmos_held.txt", {"iout": 1 / (1 + 1j * FREQUENCY / pmos_pole)})
+    write_complex(folder / "nmos_held.txt", {"iout": 1 / (1 + 1j * FREQUENCY / nmos_pole)})
+    write_complex(folder / "running.txt", {"iout": 1 / (1 + 1j * FREQUENCY / 4e9)})
 
 
-def boost_figures(folder, order):
-    result = run("boost", "--bandwidth", "x1.txt", "--differential", *order,
-                 "--common", "common.txt", "--fold-held", "held.txt",
-                 "--fold-running", "running.txt", folder=folder)
+def boost_run(folder, order, held=("pmos_held.txt", "nmos_held.txt"),
+              running=("running.txt", "running.txt")):
+    return run("boost", "--bandwidth", "x1.txt", "--differential", *order,
+               "--common", "common.txt", "--fold-held", *held,
+               "--fold-running", *running, folder=folder)
+
+
+def boost_figures(folder, order, held=("pmos_held.txt", "nmos_held.txt")):
+    result = boost_run(folder, order, held)
     assert result.returncode == 0, result.stderr
     return figures(result.stdout)
 
@@ -178,10 +185,44 @@ def test_boost_picks_the_worse_booster_in_either_order(tmp_path):
     assert forward["folding_pole_over_ugf"] == pytest.approx(2e9 / fast, rel=0.01)
 
 
+@pytest.mark.parametrize("poles", [(2e9, 3e9), (3e9, 2e9)])
+def test_boost_takes_the_lower_folding_pole(tmp_path, poles):
+    boost_case(tmp_path, 100, 400, *poles)
+    fast, _ = analytic_margin(400, 1e6, 6e8)
+    for held in (("pmos_held.txt", "nmos_held.txt"), ("nmos_held.txt", "pmos_held.txt")):
+        found = boost_figures(tmp_path, ["first.txt", "second.txt"], held)
+        assert found["folding_pole_over_ugf"] == pytest.approx(2e9 / fast, rel=0.01)
+
+
+def test_boost_prints_each_pole_with_its_peaking(tmp_path):
+    boost_case(tmp_path, 100, 400)
+    ratio = FREQUENCY / 5e9
+    write_complex(tmp_path / "peaked.txt", {"iout": 1 / (1 - ratio ** 2 + 1j * 0.5 * ratio)})
+    result = boost_run(tmp_path, ["first.txt", "second.txt"],
+                       running=("running.txt", "peaked.txt"))
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if "folding pole" in line]
+    assert len(lines) == 2
+    read = [re.search(r"pole (\S+) Hz in (\S+) .* peaking (\S+) dB in (\S+) ", line).groups()
+            for line in lines]
+    assert float(read[0][0]) == pytest.approx(2e9, rel=0.01)
+    assert read[0][1:] == ("pmos_held.txt", "0.00", "running.txt")
+    assert float(read[1][0]) == pytest.approx(3e9, rel=0.01)
+    peaking = 20 * math.log10(1 / (0.5 * math.sqrt(1 - 0.0625)))
+    assert float(read[1][2]) == pytest.approx(peaking, abs=0.05)
+    assert read[1][3] == "peaked.txt"
+
+
+def test_boost_needs_paired_pole_records(tmp_path):
+    boost_case(tmp_path, 100, 400)
+    result = boost_run(tmp_path, ["first.txt", "second.txt"], running=("running.txt",))
+    assert result.returncode != 0
+    assert "folding_pole_over_ugf" not in figures(result.stdout)
+
+
 def test_boost_needs_a_differential_crossing(tmp_path):
     boost_case(tmp_path, 0.5, 400)
-    result = run("boost", "--bandwidth", "x1.txt", "--differential", "first.txt", "second.txt",
-                 "--fold-held", "held.txt", "--fold-running", "running.txt", folder=tmp_path)
+    result = boost_run(tmp_path, ["first.txt", "second.txt"])
     assert result.returncode != 0
 
 

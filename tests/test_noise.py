@@ -7,6 +7,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOOL = os.path.join(ROOT, "tools", "sespa_noise.py")
+HEADER = "celsius density output_rms reset_rms\n"
 
 
 def run(folder, text):
@@ -23,35 +24,46 @@ def run(folder, text):
 
 
 def test_density_in_nanovolts(tmp_path):
-    result, found = run(tmp_path, "celsius density output_rms\n27 7.85e-09 3.2e-4\n")
+    result, found = run(tmp_path, HEADER + "27 7.85e-09 3.2e-4 8e-5\n")
     assert result.returncode == 0, result.stderr
     assert found["input_1mhz_nv"] == pytest.approx(7.85, rel=1e-6)
 
 
 def test_sampled_noise_known_answer(tmp_path):
-    # 27 C: 2kT/2pF = 4.14e-9, 2kT 3pF/(2pF)^2 = 6.22e-9, ota (320 uV / 4)^2 = 6.4e-9 V^2
-    result, found = run(tmp_path, "celsius density output_rms\n27 7.85e-09 3.2e-4\n")
+    # 27 C: kT/2pF once per side is 2kT/2pF = 4.14e-9 V^2 (64.4 uV), the
+    # amplifying phase (320 uV / 4)^2 = 6.4e-9 V^2, the reset (80 uV / 4)^2
+    result, found = run(tmp_path, HEADER + "27 7.85e-09 3.2e-4 8e-5\n")
     kt = 1.380649e-23 * 300.15
-    expected = math.sqrt(2 * kt / 2e-12 + 2 * kt * 3e-12 / 4e-24 + (3.2e-4 / 4) ** 2)
+    assert found["sampled_ktc_uv"] == pytest.approx(math.sqrt(2 * kt / 2e-12) * 1e6, rel=1e-4)
+    assert found["sampled_ktc_uv"] == pytest.approx(64.4, abs=0.1)
+    assert found["sampled_amplifying_uv"] == pytest.approx(80.0, rel=1e-4)
+    assert found["sampled_reset_uv"] == pytest.approx(20.0, rel=1e-4)
+    expected = math.sqrt(2 * kt / 2e-12 + (3.2e-4 / 4) ** 2 + (8e-5 / 4) ** 2)
     assert found["sampled_input_uv"] == pytest.approx(expected * 1e6, rel=1e-4)
-    assert found["sampled_input_uv"] == pytest.approx(129.5, abs=0.5)
+    assert found["sampled_input_uv"] == pytest.approx(104.6, abs=0.2)
 
 
-def test_sampled_noise_grows_with_temperature_and_ota_noise(tmp_path):
-    _, cold = run(tmp_path, "celsius density output_rms\n-40 7e-09 3.2e-4\n")
-    _, hot = run(tmp_path, "celsius density output_rms\n85 7e-09 3.2e-4\n")
-    _, noisy = run(tmp_path, "celsius density output_rms\n85 7e-09 6.4e-4\n")
-    assert cold["sampled_input_uv"] < hot["sampled_input_uv"] < noisy["sampled_input_uv"]
+def test_each_share_moves_its_own_figure(tmp_path):
+    _, cold = run(tmp_path, HEADER + "-40 7e-09 3.2e-4 8e-5\n")
+    _, hot = run(tmp_path, HEADER + "85 7e-09 3.2e-4 8e-5\n")
+    _, noisy = run(tmp_path, HEADER + "85 7e-09 6.4e-4 8e-5\n")
+    _, reset = run(tmp_path, HEADER + "85 7e-09 3.2e-4 1.6e-4\n")
+    assert cold["sampled_ktc_uv"] < hot["sampled_ktc_uv"]
+    assert noisy["sampled_amplifying_uv"] == pytest.approx(2 * hot["sampled_amplifying_uv"])
+    assert reset["sampled_reset_uv"] == pytest.approx(2 * hot["sampled_reset_uv"])
+    assert cold["sampled_input_uv"] < hot["sampled_input_uv"] < reset["sampled_input_uv"] \
+        < noisy["sampled_input_uv"]
 
 
 @pytest.mark.parametrize("text", [
     None,
     "",
-    "celsius density\n27 7.85e-09\n",
-    "celsius density output_rms\n27 7.85e-O9 3.2e-4\n",
-    "celsius density output_rms\n27 nan 3.2e-4\n",
-    "celsius density output_rms\n27 -7.85e-09 3.2e-4\n",
-    "celsius density output_rms\n27 7.85e-09 3.2e-4\n27 7.85e-09 3.2e-4\n",
+    "celsius density output_rms\n27 7.85e-09 3.2e-4\n",
+    HEADER + "27 7.85e-O9 3.2e-4 8e-5\n",
+    HEADER + "27 nan 3.2e-4 8e-5\n",
+    HEADER + "27 -7.85e-09 3.2e-4 8e-5\n",
+    HEADER + "27 7.85e-09 3.2e-4 0\n",
+    HEADER + "27 7.85e-09 3.2e-4 8e-5\n27 7.85e-09 3.2e-4 8e-5\n",
 ])
 def test_bad_noise_file_fails(tmp_path, text):
     result, found = run(tmp_path, text)

@@ -128,16 +128,21 @@ def command_boost(args):
     if worst is None:
         raise LoopError("no booster loop crosses 0 dB")
 
-    pole, _ = current_pole(read_record(in_run_folder(args.fold_held), ["iout"]))
-    _, peaking = current_pole(read_record(in_run_folder(args.fold_running), ["iout"]))
-    print(f"# folding pole {pole:.4g} Hz with the cascode gates held, "
-          f"peaking {peaking:.2f} dB with the boosters running")
+    if len(args.fold_held) != len(args.fold_running):
+        raise LoopError(f"{len(args.fold_held)} held and {len(args.fold_running)} running "
+                        f"folding-pole records, which must pair up")
+    poles = {}
+    for held, running in zip(args.fold_held, args.fold_running):
+        poles[held], _ = current_pole(read_record(in_run_folder(held), ["iout"]))
+        _, peaking = current_pole(read_record(in_run_folder(running), ["iout"]))
+        print(f"# folding pole {poles[held]:.4g} Hz in {held} with the cascode gates held, "
+              f"peaking {peaking:.2f} dB in {running} with the boosters running")
     print(f"# booster unity-gain frequencies: "
           + ", ".join(f"{path} {value:.4g} Hz" for path, value in unity.items()))
 
     print(f"pm_deg = {worst:.4f}")
     print(f"ugf_over_bandwidth = {min(unity.values()) / bandwidth:.4f}")
-    print(f"folding_pole_over_ugf = {pole / max(unity.values()):.4f}")
+    print(f"folding_pole_over_ugf = {min(poles.values()) / max(unity.values()):.4f}")
 
 
 def main(argv=None):
@@ -154,8 +159,10 @@ def main(argv=None):
                        help="probe records of the differential booster loops")
     boost.add_argument("--common", nargs="*", default=[],
                        help="probe records of the common-mode booster loops")
-    boost.add_argument("--fold-held", required=True, help="current gain, cascode gates held")
-    boost.add_argument("--fold-running", required=True, help="current gain, boosters running")
+    boost.add_argument("--fold-held", nargs="+", required=True,
+                       help="current gain from each folding node, its cascode gates held")
+    boost.add_argument("--fold-running", nargs="+", required=True,
+                       help="the same, boosters running, in the same order")
 
     args = parser.parse_args(argv)
     try:
