@@ -13,11 +13,13 @@ ibias_src vdd ibias dc 20u
 vgain4 gain4_drive 0 {vdd}
 rgain4 gain4_drive gain4 {clock_rsource}
 
-* the phi2 phase of the second period is held for 1.1 us to give the final value
-xclocks phi1 phi2 vdd 0 sespa_clocks hold_cycle=1 hold_periods=5
+* Eleven periods at -0.8 V bring the cmfb to its periodic steady state, which
+* it nears by half of what is left every period. The phi2 phase of the twelfth
+* period is held for 1.1 us to give the final value.
+xclocks phi1 phi2 vdd 0 sespa_clocks hold_cycle=11 hold_periods=5
 
 * input, -0.2 V then +0.2 V
-vdiff diff 0 pwl(0 -0.2 150n -0.2 152n 0.2)
+vdiff diff 0 pwl(0 -0.2 2150n -0.2 2152n 0.2)
 bdrivep drive_p 0 v = {input_cm} + v(diff)/2
 bdriven drive_n 0 v = {input_cm} - v(diff)/2
 rinp drive_p vinp {rin}
@@ -31,22 +33,23 @@ xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 .control
 set num_threads=1
 if $start_found = 1
-  save v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2) v(gain4) v(vdd)
+  save v(vinp) v(vinn) v(voutp) v(voutn) v(vcm) v(phi1) v(phi2) v(gain4) v(vdd)
   save v(xdut.sump) v(xdut.sumn) v(xdut.xcore.xota.tail) v(xdut.vcmfb)
-  tran 0.1n 1400n 0 0.2n
+  tran 0.1n 3400n 0 0.2n
 
   let ind = v(vinp) - v(vinn)
   let outd = v(voutp) - v(voutn)
+  let common = (v(voutp) + v(voutn))/2 - v(vcm)
   let phi1p = v(phi1)
   let phi2p = v(phi2)
   let g4 = v(gain4)
   let supply = v(vdd)
   set wr_singlescale
   set wr_vecnames
-  wrdata wave.txt ind outd phi1p phi2p g4 supply
+  wrdata wave.txt ind outd common phi1p phi2p g4 supply
 
-  * operating point at the end of the first amplifying phase, beside the ac benches' search
-  meas tran op_time when v(phi2)=0.5*v(vdd) fall=1
+  * operating point at the end of the last ordinary amplifying phase, beside the ac benches' search
+  meas tran op_time when v(phi2)=0.5*v(vdd) fall=11
   let at = op_time - 1n
   meas tran op_sump find v(xdut.sump) at=at
   meas tran op_sumn find v(xdut.sumn) at=at

@@ -35,6 +35,8 @@ xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2) v(gain4) v(vdd)
+save v(xdut.xcore.gnp) v(xdut.xcore.gnn) v(xdut.xcore.gcp) v(xdut.xcore.gcn)
+save v(xdut.xcore.fnp) v(xdut.xcore.fnn) v(xdut.xcore.snp) v(xdut.xcore.snn) v(xdut.vcmfb)
 tran 0.1n 3200n 0 0.2n
 
 let ind = v(vinp) - v(vinn)
@@ -43,9 +45,20 @@ let phi1p = v(phi1)
 let phi2p = v(phi2)
 let g4 = v(gain4)
 let supply = v(vdd)
+
+* booster outputs, fold and sink nodes and the cmfb control
+let gnp = v(xdut.xcore.gnp)
+let gnn = v(xdut.xcore.gnn)
+let gcp = v(xdut.xcore.gcp)
+let gcn = v(xdut.xcore.gcn)
+let fnp = v(xdut.xcore.fnp)
+let fnn = v(xdut.xcore.fnn)
+let snp = v(xdut.xcore.snp)
+let snn = v(xdut.xcore.snn)
+let vcmfb = v(xdut.vcmfb)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt ind outd phi1p phi2p g4 supply
+wrdata wave.txt ind outd phi1p phi2p g4 supply gnp gnn gcp gcn fnp fnn snp snn vcmfb
 .endc
 
 .end

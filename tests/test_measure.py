@@ -98,7 +98,7 @@ def assert_fails(result):
 # settle
 
 def settle_wave(path, start_level=-0.8, final_level=0.8, hold=1.2e-6,
-                stop_after=100 * NS, swap=False):
+                stop_after=100 * NS, swap=False, common=(6e-3, 14e-3)):
     phi1 = [phi1_phase(0), phi1_phase(1)]
     phi2 = [phi2_phase(0), (phi2_phase(1)[0], phi2_phase(1)[0] + hold)]
     begin, end = rise50(phi2[1]), fall50(phi2[1])
@@ -109,11 +109,18 @@ def settle_wave(path, start_level=-0.8, final_level=0.8, hold=1.2e-6,
     out[after] = final_level - (final_level - start_level) * np.exp(-(time[after] - begin) / TAU)
     out[time > phi2[1][1] + EDGE] = 0.0
 
+    # the output common mode leaves vcm in each phi2 phase and settles to
+    # common[k] by its end, and is reset to vcm in phi1
+    common_points = [(0.0, 0.0)]
+    for (start, stop), level in zip(phi2, common):
+        common_points += [(start, 0.0), (start + 20 * NS, level), (stop + EDGE, level),
+                          (stop + 3 * EDGE, 0.0)]
+
     first, second = clock(phi1), clock(phi2)
     if swap:
         first, second = second, first
     return write_wave(path, time, {
-        "ind": constant(time, 0.0), "outd": out,
+        "ind": constant(time, 0.0), "outd": out, "common": pwl(common_points, time),
         "phi1p": pwl(first, time), "phi2p": pwl(second, time),
         "g4": constant(time, VDD), "supply": constant(time, VDD)})
 
@@ -126,6 +133,35 @@ def test_settle_known_tau(tmp_path):
     found = figures(run("settle", "--phase", "2", "--wave", settle_wave(tmp_path / "w.txt")))
     assert found["error_mv"] == pytest.approx(settle_answer(80 * NS), rel=0.01)
     assert found["error_45ns_mv"] == pytest.approx(settle_answer(45 * NS), rel=0.01)
+
+
+@pytest.mark.parametrize("common", [(6e-3, 14e-3), (-14e-3, 6e-3)])
+def test_settle_common_mode_before_the_held_phase(tmp_path, common):
+    path = settle_wave(tmp_path / "w.txt", common=common)
+    result = run("settle", "--phase", "2", "--wave", path)
+    assert figures(result)["cm_error_mv"] == pytest.approx(common[0] * 1e3, abs=1e-3)
+    listed = re.findall(r"^# output common mode (\S+) mV", result.stdout, re.MULTILINE)
+    assert [float(value) for value in listed] == pytest.approx([value * 1e3 for value in common])
+
+
+def test_settle_common_mode_is_not_read_after_the_fall(tmp_path):
+    # the common mode returns to vcm within 1.5 ns of the fall, so a reading
+    # taken after the edge, or at phi2's rise, would give about zero
+    found = figures(run("settle", "--phase", "2", "--wave", settle_wave(tmp_path / "w.txt")))
+    assert found["cm_error_mv"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_settle_common_mode_needs_a_phase_before(tmp_path):
+    path = settle_wave(tmp_path / "w.txt")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:]
+                         if float(line.split()[0]) > phi1_phase(1)[0]]
+    with open(path, "w") as handle:
+        handle.write("\n".join(kept) + "\n")
+    result = run("settle", "--phase", "1", "--wave", path)
+    assert_fails(result)
+    assert "no complete phi2 phase before" in result.stderr
 
 
 def test_settle_tolerance_resolves_edge_choices():
@@ -278,6 +314,66 @@ def test_samples_swapped_clocks_change_the_answer(tmp_path):
     assert result.returncode != 0 or figures(result)["error_mv"] != pytest.approx(3.0, abs=0.5)
 
 
+# distance of inner nodes from their steady value
+
+def node_wave(path, nodes, periods=6):
+    # nodes: {name: (steady, first distance, ratio per period)}; each node is
+    # at steady + distance * ratio**k late in phi1 of period k, and is pulled
+    # 0.3 V off in every phi2 phase, where it must not be read
+    entries = [(4, 0.1, 1e-3)] * periods
+    staircase_wave(path, entries)
+    wave = np.loadtxt(path, skiprows=1)
+    with open(path) as handle:
+        names = handle.readline().split()
+    time = wave[:, 0]
+    columns = {name: wave[:, index] for index, name in enumerate(names) if name != "time"}
+    for name, (steady, distance, ratio) in nodes.items():
+        points = []
+        for k in range(periods):
+            level = steady + distance * ratio ** k
+            start, stop = phi2_phase(k)
+            points += [(k * PERIOD, level), (start, level), (start + 5 * NS, steady + 0.3),
+                       (stop, steady + 0.3), (stop + 2 * EDGE, steady)]
+        columns[name] = pwl(points, time)
+    return write_wave(path, time, columns)
+
+
+def test_node_distance_known_answer(tmp_path):
+    path = node_wave(tmp_path / "w.txt", {"gnp": (1.0, 8e-3, 0.5), "vcmfb": (0.76, -2e-3, 0.5)})
+    result = run("samples", "--nodes", "gnp", "vcmfb", "--wave", path)
+    found = figures(result)
+    # last period k = 5: gnp is 8 mV * (1 - 1/32) from it in the first
+    assert found["node_distance_mv"] == pytest.approx(8 * (1 - 1 / 32), abs=1e-3)
+    assert "# vcmfb at most 1.9375 mV" in result.stdout
+
+
+@pytest.mark.parametrize("order", [("gnp", "fnn"), ("fnn", "gnp")])
+def test_node_distance_worst_in_either_order(tmp_path, order):
+    path = node_wave(tmp_path / "w.txt", {"gnp": (1.0, 3e-3, 0.0), "fnn": (1.2, -6e-3, 0.0)})
+    found = figures(run("samples", "--nodes", *order, "--wave", path))
+    assert found["node_distance_mv"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_node_distance_from(tmp_path):
+    path = node_wave(tmp_path / "w.txt", {"snp": (0.3, 16e-3, 0.5)})
+    start = fall50(phi1_phase(2)) - 2 * NS
+    found = figures(run("samples", "--from", f"{start:.6e}", "--nodes", "snp", "--wave", path))
+    assert found["node_distance_mv"] == pytest.approx(16 * (0.25 - 1 / 32), abs=1e-3)
+
+
+def test_node_distance_needs_two_periods(tmp_path):
+    path = node_wave(tmp_path / "w.txt", {"snp": (0.3, 16e-3, 0.5)})
+    start = fall50(phi1_phase(5)) - 2 * NS
+    assert_fails(run("samples", "--from", f"{start:.6e}", "--nodes", "snp", "--wave", path))
+
+
+def test_node_distance_missing_node_fails(tmp_path):
+    path = node_wave(tmp_path / "w.txt", {"gnp": (1.0, 8e-3, 0.5)})
+    result = run("samples", "--nodes", "gnp", "gnn", "--wave", path)
+    assert_fails(result)
+    assert "gnn" in result.stderr
+
+
 # offset
 
 def offset_wave(path, offset, reset, count=3, drop=None):
@@ -426,14 +522,15 @@ def test_damaged_file_fails(tmp_path, damage):
 
 
 @pytest.mark.parametrize("command, column", [("samples", "g4"), ("samples", "ind"),
-                                             ("settle", "outd"), ("offset", "p1e")])
+                                             ("settle", "outd"), ("settle", "common"),
+                                             ("offset", "p1e")])
 def test_missing_column_fails(tmp_path, command, column):
     if command == "offset":
         path = offset_wave(tmp_path / "w.txt", 1e-3, 0.0, drop=column)
     elif command == "settle":
         path = settle_wave(tmp_path / "w.txt")
         with open(path) as handle:
-            text = handle.read().replace(" outd ", " outx ", 1)
+            text = handle.read().replace(f" {column} ", " unknown ", 1)
         with open(path, "w") as handle:
             handle.write(text)
     else:

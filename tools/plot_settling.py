@@ -28,7 +28,7 @@ def newest_settle_wave():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--wave", help=f"wrdata file (default: newest {SETTLE_WAVES})")
-    parser.add_argument("--phase", type=int, default=2, help="held phi2 phase of the step")
+    parser.add_argument("--phase", type=int, default=12, help="held phi2 phase of the step")
     parser.add_argument("--out", default="doc/settling.png")
     args = parser.parse_args(argv)
 

@@ -20,7 +20,7 @@ NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 NOT_FINITE = re.compile(r"^[+-]?(nan|inf|infinity)$", re.IGNORECASE)
 
 COLUMNS = {
-    "settle": ["outd", "phi2p", "supply"],
+    "settle": ["outd", "common", "phi2p", "supply"],
     "samples": ["ind", "outd", "phi1p", "phi2p", "g4", "supply"],
     "offset": ["outd", "phi2p", "p1e", "supply"],
     "power": ["phi1p", "supply", "ivdd"],
@@ -145,8 +145,43 @@ def step_phase(wave, phase):
 
 def settle(wave, phase):
     start, _, final = step_phase(wave, phase)
-    return {name: abs(wave.at("outd", start + delay) - final) * 1e3
-            for name, delay in SETTLE_INSTANTS.items()}
+    figures = {name: abs(wave.at("outd", start + delay) - final) * 1e3
+               for name, delay in SETTLE_INSTANTS.items()}
+
+    # the last ordinary phase before the held one, where the cmfb has settled
+    # over the periods before the step and the adc model takes a real sample
+    before = [fall for _, fall in phases(wave, "phi2p") if fall < start]
+    if not before:
+        raise MeasureError(f"no complete phi2 phase before phase {phase}, "
+                           f"so no common mode at a sampling instant")
+    figures["cm_error_mv"] = wave.at("common", before[-1]) * 1e3
+    return figures
+
+
+def common_mode_details(wave):
+    """Output common mode from vcm where phi2 falls and the ADC model holds its sample."""
+    return [f"# output common mode {wave.at('common', fall) * 1e3:+.3f} mV from vcm "
+            f"when phi2 falls at {fall:.6e} s" for _, fall in phases(wave, "phi2p")]
+
+
+def node_distance(wave, names, start):
+    """Largest distance of each node from its value in the last period.
+
+    Every node is read 1 ns before each fall of phi1 from start on, late in
+    the reset phase, where no node follows the signal, and the last such
+    instant gives its steady value.
+    """
+    _, falling = crossings(wave, "phi1p")
+    instants = [float(fall) - OUTPUT_LEAD for fall in falling
+                if fall - OUTPUT_LEAD >= max(start, wave.time[0])]
+    if len(instants) < 2:
+        raise MeasureError(f"phi1p falls {len(instants)} times from {start:.6e} s on, "
+                           f"at least 2 are needed")
+    distances = {}
+    for name in names:
+        values = np.array([wave.at(name, instant) for instant in instants])
+        distances[name] = float(np.max(np.abs(values[:-1] - values[-1])))
+    return distances
 
 
 @dataclass
@@ -275,6 +310,8 @@ def parser():
                                 help="skip samples taken before this time (s)")
     samples_parser.add_argument("--full-scale", type=float, default=0.8,
                                 help="differential full scale (V)")
+    samples_parser.add_argument("--nodes", nargs="+", default=[],
+                                help="columns whose distance from their last-period value is printed")
 
     commands.add_parser("offset", parents=[common],
                         help="input-referred offset of the x4 range and the output at p1e fall")
@@ -293,11 +330,18 @@ def main(argv=None):
         wave.require(COLUMNS[args.command])
         if args.command == "settle":
             figures = settle(wave, args.phase)
+            details = common_mode_details(wave)
         elif args.command == "samples":
+            wave.require(args.nodes)
             samples = extract_samples(wave, args.start)
             details = [describe(index, sample, args.full_scale)
                        for index, sample in enumerate(samples, 1)]
             figures = judge_samples(samples, args.full_scale)
+            if args.nodes:
+                distances = node_distance(wave, args.nodes, args.start or 0.0)
+                details += [f"# {name} at most {value * 1e3:.4f} mV from its last-period value"
+                            for name, value in distances.items()]
+                figures["node_distance_mv"] = max(distances.values()) * 1e3
         elif args.command == "offset":
             figures = offset(wave)
         else:
