@@ -24,16 +24,16 @@ so and the item stands in ``signoff/pending``.
      - high
      - Input pair in nfet_01v8_lvt with at most 0.4 pF of gate per side,
        sinks at L of 2 um, pair current 250 uA.
-     - ``noise`` bench at every corner, printing the input-referred share of
-       each OTA and booster input device; ``settle`` at ss_hot.
+     - ``headroom`` at every corner prints the input-referred share of each
+       OTA and booster input device at 1 MHz; ``settle`` at ss_hot.
    * - R2
      - With pfet_01v8 cascodes the PMOS cascode gates sit near 0.2 V at
        ss_cold, below the range of the NMOS-input booster, which then clips.
      - high
      - Main PMOS cascodes in pfet_01v8_lvt, putting the gates near 0.75 V at
        ss_cold.
-     - ``dcgain`` prints v(gcp), v(gnp) and Vds minus Vdsat of the booster
-       output devices at the end levels, at every corner.
+     - ``headroom`` prints v(gcp), v(gnp) and Vds minus Vdsat of every booster
+       device at -0.8 V, 0 V and +0.8 V, at every corner.
    * - R3
      - Standard-Vt transmission gates are off near mid-rail at ss_cold and
        1.71 V, so the resets leave part of the previous sample.
@@ -79,15 +79,15 @@ so and the item stands in ``signoff/pending``.
        the DC and AC benches at every corner; ``bench/parts/cmfb_start.spice``
        searches the CMFB level that every transient starts from at its own
        corner and mismatch sample, and ``settle`` prints the same nodes at the
-       end of its first amplifying phase.
+       end of its last ordinary amplifying phase.
    * - R8
      - The first noise budget put source and sink Vdsat near 0.25 V, leaving
        10 to 60 mV of the stacks at ss_hot.
      - medium
      - Source and sink gm relaxed to 1.6 and 1.0 times the input gm, with
        80 mV of margin per stack.
-     - ``dcgain`` at ss_hot and ss_cold prints Vds minus Vdsat of every stack
-       device at the end levels.
+     - ``headroom`` at every corner prints Vds minus Vdsat of every OTA,
+       booster and bias device at -0.8 V, 0 V and +0.8 V.
    * - R9
      - The models configuration runs no DRC or LVS.
      - medium
@@ -114,3 +114,84 @@ so and the item stands in ``signoff/pending``.
      - low
      - Text corrected, bias resistors raised to 100 GOhm.
      - Covered by the R7 runs.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as built, with its netlists, benches and sign-off
+run. The rows below cover the benches. Where the fix is a change of the
+circuit that is not in yet, the row that tests it stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R13
+     - At ss_hot and the end levels the cascodes sit below Vdsat, so dc_gain
+       falls to 75.3 dB, and to 70.7 dB with low passives.
+     - high
+     - A wide-swing cascode bias generator and sources sized for the Vdsat
+       budget; the fifth corner ss_hot_rclow.
+     - ``headroom`` on the leaf schematics prints Vds minus Vdsat of every
+       OTA, booster and bias device at -0.8 V, 0 V and +0.8 V, and the
+       project's row headroom holds the least of them to 50 mV.
+   * - R14
+     - The output common mode that the CMFB leaves moves with corner, and
+       ``dcgain`` held it at vcm, so no row saw the cascode margin it costs.
+     - high
+     - The DC and AC searches find the level of the OTA's common-mode control
+       at which the switched-capacitor CMFB balances, (output common mode -
+       vcm) = (vcmctl - vnsnk), and ``dcgain`` prints the common-mode error at
+       each level.
+     - ``settle`` prints ``cm_error_mv`` after eleven periods that bring the
+       CMFB to its periodic steady state, and the project's row cm_error
+       holds it within 20 mV.
+   * - R15
+     - The loop benches ran on a hand copy of the core that nothing tied to
+       the product and that the extracted core could not replace.
+     - medium
+     - ``bench/parts/sespa_loops.spice`` is the top level with its probes at
+       the ports of an unchanged ``sespa_core``. The booster rows and the
+       headroom table use ``bench/parts/sespa_leaves.spice``, built of the
+       leaf schematics.
+     - ``tests/test_assemblies.py`` holds both assemblies, probes removed, to
+       ``spice/sespa.spice`` and ``spice/sespa_core.spice``, and finds the
+       crossed booster of ``tests/cases/assemblies``.
+   * - R16
+     - The common-mode sense sources of ``sespa_boost_pcas`` are in triode,
+       and both boosters' branch currents drift with corner.
+     - medium
+     - Booster resize.
+     - The ``headroom`` table and row cover every booster device.
+   * - R17
+     - ``startup`` saved only the outputs, so a booster stuck near a rail
+       could pass.
+     - medium
+     - ``startup`` saves the booster outputs, fold and sink nodes and vcmfb.
+     - ``startup`` prints ``node_distance_mv``, their largest distance late in
+       phi1 from their value in the last period, from 1 us after the supply
+       settles.
+   * - R18
+     - Errors under 0.1 mV read as a missing unit prefix.
+     - medium
+     - ``as_printed`` on ``stair`` and ``startup``.
+     - ``stair`` and ``startup`` at every corner.
+   * - R19
+     - booster_below_folding_pole took only the pole at the PMOS cascode
+       sources.
+     - low
+     - The lower of the poles at fnp/fnn and at snp/snn, each with its
+       cascode gates at AC ground.
+     - ``boost`` at every corner prints both poles, each with the peaking of
+       the running booster.
+   * - R20
+     - The sampled-noise estimate counted the kT/C of Cs twice.
+     - low
+     - kT/Cs once per side, the OTA's noise of the amplifying phase, and the
+       output noise that the reset phase leaves on Cf.
+     - ``noise`` prints each share; ``tests/test_noise.py``.
