@@ -1,20 +1,18 @@
-* Operating point of the held phi2 phase at the differential output $level,
-* included inside a .control block (signoff reads the include in place). It
-* needs xdut as sespa_loops or sespa_loops_leaves, the probe offsets
-* $input_offset_p and $input_offset_n from ac_setup, and keeps $input_x,
-* $input_span and $cm_x from one call to the next. It sets $settled to 1 when
-* both searches hold.
+* Operating point of the held phi2 phase at the differential output $level.
+* This file is included inside a .control block, where signoff reads it in
+* place, because ngspice has no procedures. It needs xdut as sespa_loops or
+* sespa_loops_leaves and the probe offsets from ac_setup.spice, carries
+* $input_x, $input_span and $cm_x from one call to the next, and sets
+* $settled.
 *
-* The cmfb refreshes its capacitors to vnsnk minus vcm in phi1 and shares them
-* with the sense capacitors in phi2, so in steady state the control level
-* vcmctl sits as far above vnsnk as the output common mode sits above vcm.
-* The common-mode search therefore looks for the probe offset at which
-* (output common mode - vcm) - (vcmctl - vnsnk) vanishes, and leaves the
-* common-mode error that the cmfb would leave.
+* The cmfb charges its refresh capacitors to vnsnk - vcm in phi1 and shares
+* them with the sense capacitors in phi2, so in steady state vcmctl sits as
+* far above vnsnk as the output common mode sits above vcm. The common-mode
+* search holds that balance instead of forcing the common mode to vcm.
 *
-* The two searches alternate until both hold, since near the end levels each
-* moves the other by tens of millivolts. Both are Illinois searches from a
-* bracket around the last result, widened once when it holds no root.
+* Near the end levels each search moves the other by tens of millivolts, so
+* they alternate until both hold. Both are Illinois searches from a bracket
+* around the last result, widened once when it holds no root.
 
 set settled = 0
 repeat 8
