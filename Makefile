@@ -7,9 +7,9 @@ NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all requirements schematics check-schematics netlists test staircase settling
+.PHONY: all requirements schematics check-schematics netlists test staircase settling layout
 
-all: requirements netlists staircase settling
+all: requirements netlists staircase settling layout
 
 # pip refuses a system python marked externally managed unless told to
 requirements: build/requirements.stamp
@@ -62,3 +62,6 @@ staircase: netlists
 settling: netlists
 	signoff sim signoff/sespa.toml settle --corner tt
 	python3 tools/plot_settling.py
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sespa_core.tcl </dev/null
