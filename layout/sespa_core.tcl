@@ -254,6 +254,17 @@ set sink_units [units_of ota.MKP {vss snp vnsnk} {vss snn vnsnk}]
 set half [expr {[llength $sink_units] / 2}]
 
 set rows {}
+lappend rows pcas_p p [list \
+  {pcas.M6 1 {gcp pfp} {vcasp}} \
+  {pcas.M4 1 {pfp vdd pfn} {vpsrc vpsrc}} \
+  {pcas.M10 1 {psense psenta pload psentb psense} {gcp vcasp vcasp gcn}} \
+  {pcas.M14 1 {psenta vdd psentb} {vpsrc vpsrc}} \
+  {pcas.M6 1 {pfn gcn} {vcasp}}]
+lappend rows pcas_n n [list \
+  {pcas.M16 1 {psense vss pload} {psense pload}} \
+  {pcas.M1 1 {vss ptail} {vtail}} \
+  {pcas.M2 2 {pfp ptail pfn ptail pfp} {fnp fnn fnn fnp}} \
+  {pcas.M8 1 {gcp vss gcn} {pload pload}}]
 lappend rows source p [list \
   [paired ota.MSP [units_of ota.MSP {vdd fnp vpsrc} {vdd fnn vpsrc}]]]
 lappend rows cascode_p p [list \
@@ -273,13 +284,27 @@ lappend rows input n [list \
 lappend rows tail n [list \
   [folded ota.MT vss tail vtail]]
 
-set ports {inp inn outp outn fnp fnn snp snn gcp gcn gnp gnn vtail vpsrc vnsnk vcmctl vdd vss}
+# gain boosters
+lappend rows ncas_p p [list \
+  {ncas.M8 1 {gnp vdd} {nload}} \
+  [folded ncas.M1 vdd ntail vpsrc] \
+  {ncas.M2 2 {nfp ntail nfn ntail nfp} {snp snn snn snp}} \
+  {ncas.M16 1 {nsense vdd nload} {nsense nload}} \
+  {ncas.M8 1 {vdd gnn} {nload}}]
+lappend rows ncas_n n [list \
+  {ncas.M6 1 {gnp nfp} {vcasn}} \
+  {ncas.M4 1 {nfp vss nfn} {vnsnk vnsnk}} \
+  {ncas.M10 1 {nsense nsenta nload nsentb nsense} {gnp vcasn vcasn gnn}} \
+  {ncas.M14 1 {nsenta vss nsentb} {vnsnk vnsnk}} \
+  {ncas.M6 1 {nfn gnn} {vcasn}}]
+
+set ports {inp inn outp outn vcmctl vtail vpsrc vnsnk vcasn vcasp vdd vss}
 
 set half_width 0
 foreach {name kind segments} $rows {
   set half_width [expr {max($half_width, [row_content $segments] / 2.0 + 1.3)}]
 }
-set columns {vss vdd gcp gnp fnp snp outp inp tail vpsrc vtail vnsnk vcmctl inn outn snn fnn gnn gcn vdd vss}
+set columns {vss vdd gcp gnp pfp nfp fnp snp outp inp psense pload tail vpsrc vtail vnsnk vcmctl nload nsense inn outn snn fnn nfn pfn gnn gcn vdd vss}
 set half_width [expr {max($half_width, [llength $columns] * $column_pitch / 2.0 + 1.0)}]
 
 set y 0
