@@ -34,7 +34,9 @@ check-schematics: schematics
 		exit 1; \
 	fi
 
-netlists: $(NETLISTS)
+CORE_LEAVES := sespa_ota sespa_boost_ncas sespa_boost_pcas sespa_cmfb
+
+netlists: $(NETLISTS) build/netlist/sespa_core.spice
 	@test -n "$(NETLISTS)" || { echo "no schematics in design" >&2; exit 1; }
 
 # xschem can exit non-zero after writing a netlist (pins left open), so the
@@ -44,6 +46,10 @@ build/netlist/%.spice: design/%.sch
 	cd design && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 		--rcfile $(XSCHEMRC) -o ../build/netlist $*.sch
 	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
+
+# the core's LVS schematic is its own level followed by its four leaves
+build/netlist/sespa_core.spice: spice/sespa_core.spice $(patsubst %,build/netlist/%.spice,$(CORE_LEAVES))
+	cat $^ > $@
 
 test: requirements netlists
 	python3 -m pytest tests/
@@ -65,3 +71,4 @@ settling: netlists
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sespa_core.tcl </dev/null
+	@test -s build/layout/sespa_core.mag || { echo "magic wrote no build/layout/sespa_core.mag" >&2; exit 1; }

@@ -235,6 +235,51 @@ proc draw_row {name kind segments ybase} {
   return $ytop
 }
 
+proc via_stack {x y} {
+  via via3 $x $y 0.2
+  via metal4 $x $y 0.3
+  via metal3 $x $y 0.3
+  via via2 $x $y 0.16
+}
+
+# the cmfb capacitors sit beside the channel, two above it and two below,
+# and the channel tracks run from their plates to the columns
+proc draw_channel {nets ybase} {
+  global size pitch track half_width tracks column_x
+  lassign $size(cmfb.C) type width length
+  set y [expr {$ybase + 0.5}]
+  foreach net [lreverse $nets] {
+    set channel_y($net) $y
+    set y [expr {$y + $pitch}]
+  }
+  set ytop [expr {$y - $pitch + 0.5}]
+  set plate_x [expr {$half_width + 1.0 + $width / 2.0 + 0.93}]
+  foreach {side level top bottom} {-1 1 vcmfb outp  -1 -1 rtp rbp  1 1 vcmfb outn  1 -1 rtn rbn} {
+    set xc [expr {$side * $plate_x}]
+    if {$level > 0} {
+      set yc [expr {$ytop + 2.0 + $length / 2.0}]
+    } else {
+      set yc [expr {$ybase - 2.0 - $length / 2.0}]
+    }
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $width l $length m 1]
+    box values [um $xc] [um $yc] [um $xc] [um $yc]
+    getcell $cell child 0 0
+    foreach {net x half} [list $top [expr {$xc - 0.73}] 0.5 $bottom [expr {$xc + $width / 2.0 + 0.67}] 0.3] {
+      paint_box metal4 [expr {$x - $half}] $yc [expr {$x + $half}] $channel_y($net)
+      via_stack $x $channel_y($net)
+      lappend reach($net) $x
+    }
+  }
+  foreach net $nets {
+    set xs [lsort -real [concat $reach($net) $column_x($net)]]
+    set y $channel_y($net)
+    paint_box metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $track / 2}] \
+      [expr {[lindex $xs end] + 0.3}] [expr {$y + $track / 2}]
+    lappend tracks($net) $y
+  }
+  return $ytop
+}
+
 proc folded {key source drain gate {gap ""}} {
   global size
   set split [split_of $key]
@@ -270,6 +315,21 @@ lappend rows source p [list \
 lappend rows cascode_p p [list \
   [folded ota.MCP fnp outp gcp] \
   [folded ota.MCP fnn outn gcn]]
+lappend rows cmfb_p p [list \
+  {cmfb.Mp 1 {vnsnk rtp vcmfb} {p1b p2b}} \
+  {cmfb.Mp 1 {vcm rbp outp} {p1b p2b}} \
+  {cmfb.Mp 1 {outn rbn vcm} {p2b p1b}} \
+  {cmfb.Mp 1 {vcmfb rtn vnsnk} {p2b p1b}}]
+lappend rows channel c {vcmfb outp outn rtp rtn rbp rbn}
+lappend rows cmfb_n n [list \
+  {cmfb.Mn 1 {vnsnk rtp} {p1}} \
+  {cmfb.Mn 1 {rtp vcmfb} {p2} 0.6} \
+  {cmfb.Mn 1 {vcm rbp} {p1}} \
+  {cmfb.Mn 1 {rbp outp} {p2} 0.6} \
+  {cmfb.Mn 1 {outn rbn} {p2}} \
+  {cmfb.Mn 1 {rbn vcm} {p1} 0.6} \
+  {cmfb.Mn 1 {vcmfb rtn} {p2}} \
+  {cmfb.Mn 1 {rtn vnsnk} {p1} 0.6}]
 lappend rows cascode_n n [list \
   [folded ota.MNP snp outp gnp] \
   [folded ota.MNP snn outn gnn]]
@@ -298,35 +358,45 @@ lappend rows ncas_n n [list \
   {ncas.M14 1 {nsenta vss nsentb} {vnsnk vnsnk}} \
   {ncas.M6 1 {nfn gnn} {vcasn}}]
 
-set ports {inp inn outp outn vcmctl vtail vpsrc vnsnk vcasn vcasp vdd vss}
+set ports {inp inn outp outn vcmfb vcmctl vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vdd vss}
 
 set half_width 0
 foreach {name kind segments} $rows {
+  if {$kind eq "c"} { continue }
   set half_width [expr {max($half_width, [row_content $segments] / 2.0 + 1.3)}]
 }
-set columns {vss vdd gcp gnp pfp nfp fnp snp outp inp psense pload tail vpsrc vtail vnsnk vcmctl nload nsense inn outn snn fnn nfn pfn gnn gcn vdd vss}
+set columns {vss vdd gcp gnp pfp nfp fnp snp outp rtp rbp inp psense pload tail vpsrc vtail vnsnk vcm vcmfb vcmctl nload nsense inn rbn rtn outn snn fnn nfn pfn gnn gcn vdd vss}
 set half_width [expr {max($half_width, [llength $columns] * $column_pitch / 2.0 + 1.0)}]
+
+set index 0
+foreach net $columns {
+  set column_x($net) [expr {($index - ([llength $columns] - 1) / 2.0) * $column_pitch}]
+  incr index
+}
 
 set y 0
 set row_names {}
 foreach {name kind segments} $rows { set row_names [linsert $row_names 0 $name] ; set row($name) [list $kind $segments] }
 foreach name $row_names {
   lassign $row($name) kind segments
-  set row_base($name) $y
-  set y [expr {[draw_row $name $kind $segments $y] + $row_gap}]
+  if {$kind eq "c"} {
+    set y [expr {[draw_channel $segments $y] + $row_gap}]
+  } else {
+    set y [expr {[draw_row $name $kind $segments $y] + $row_gap}]
+  }
 }
 set top_y [expr {$y - $row_gap}]
 
 # columns
-set index 0
 foreach net $columns {
-  set x [expr {($index - ([llength $columns] - 1) / 2.0) * $column_pitch}]
-  incr index
-  if {![info exists tracks($net)]} { continue }
+  set x $column_x($net)
+  if {![info exists tracks($net)]} {
+    unset column_x($net)
+    continue
+  }
   set ys [lsort -real $tracks($net)]
   paint_box metal3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.5}]
   foreach y $ys { via2 $x $y }
-  set column_x($net) $x
 }
 
 # ports

@@ -47,3 +47,22 @@ xcore sumn sump voutp voutn vcm ibias vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vcmf
 csump sump vss 30f
 csumn sumn vss 30f
 .ends sespa_probed
+
+* Estimated wire loads of the core, largest on the outputs, for the probed
+* schematic copy. The drawn core carries its own extracted wiring.
+.subckt sespa_core_wires inp inn outp outn fnp fnn snp snn gcp gcn gnp gnn vcmfb vcmctl vss
+cinp inp vss 20f
+cinn inn vss 20f
+coutp outp vss 40f
+coutn outn vss 40f
+cfnp fnp vss 20f
+cfnn fnn vss 20f
+csnp snp vss 15f
+csnn snn vss 15f
+cgcp gcp vss 10f
+cgcn gcn vss 10f
+cgnp gnp vss 10f
+cgnn gnn vss 10f
+ccmfb vcmfb vss 5f
+ccmctl vcmctl vss 5f
+.ends sespa_core_wires
