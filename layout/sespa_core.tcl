@@ -169,7 +169,7 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 proc draw_row {name kind segments ybase} {
-  global size pitch track band half_width tracks
+  global size pitch track band half_width tracks column_x track_span
   lassign [row_height $segments] source_nets gate_nets tallest
   set ring_net [expr {$kind eq "p" ? "vdd" : "vss"}]
   if {$ring_net ni $source_nets} { lappend source_nets $ring_net }
@@ -213,24 +213,33 @@ proc draw_row {name kind segments ybase} {
       set ys $source_y([lindex $strips $i])
       paint_box metal1 [expr {$xs - 0.115}] [expr {$ys - 0.13}] [expr {$xs + 0.115}] [expr {$diff_bottom + 0.2}]
       via1 $xs $ys
+      lappend reach([lindex $strips $i]) $xs
     }
     for {set i 0} {$i < $count} {incr i} {
       set xg [expr {$xc + ($i + 0.5 - $count / 2.0) * $step}]
       set yg $gate_y([lindex $gates $i])
       paint_box metal1 [expr {$xg - 0.13}] [expr {$diff_bottom + $finger + $contact_gap}] [expr {$xg + 0.13}] [expr {$yg + 0.13}]
       via1 $xg $yg
+      lappend reach([lindex $gates $i]) $xg
     }
     set x [expr {$x + $span}]
   }
 
   foreach net $source_nets { lappend placed $net $source_y($net) }
   foreach net $gate_nets { lappend placed $net $gate_y($net) }
-  foreach {net y} $placed {
-    paint_box metal2 -$half_width [expr {$y - $track / 2}] $half_width [expr {$y + $track / 2}]
-    lappend tracks($net) $y
-  }
   foreach side [list -1 1] {
-    via1 [expr {$side * ($half_width - $band / 2.0)}] $source_y($ring_net)
+    set x [expr {$side * ($half_width - $band / 2.0)}]
+    via1 $x $source_y($ring_net)
+    lappend reach($ring_net) $x
+  }
+  foreach {net y} $placed {
+    if {[info exists column_x($net)]} { lappend reach($net) $column_x($net) }
+    set xs [lsort -real $reach($net)]
+    set x1 [expr {[lindex $xs 0] - 0.3}]
+    set x2 [expr {[lindex $xs end] + 0.3}]
+    paint_box metal2 $x1 [expr {$y - $track / 2}] $x2 [expr {$y + $track / 2}]
+    lappend tracks($net) $y
+    lappend track_span($net) [list $x1 $x2 $y]
   }
   return $ytop
 }
@@ -310,6 +319,12 @@ lappend rows pcas_n n [list \
   {pcas.M1 1 {vss ptail} {vtail}} \
   {pcas.M2 2 {pfp ptail pfn ptail pfp} {fnp fnn fnn fnp}} \
   {pcas.M8 1 {gcp vss gcn} {pload pload}}]
+lappend rows input n [list \
+  [folded ota.M1a vss vss vss] \
+  [paired ota.M1a [units_of ota.M1a {tail fnn inp} {tail fnp inn} 2] 0.5] \
+  [folded ota.M1a vss vss vss 0.5]]
+lappend rows tail n [list \
+  [folded ota.MT vss tail vtail]]
 lappend rows source p [list \
   [paired ota.MSP [units_of ota.MSP {vdd fnp vpsrc} {vdd fnn vpsrc}]]]
 lappend rows cascode_p p [list \
@@ -337,13 +352,6 @@ lappend rows sink n [list \
   [paired ota.MKP [lrange $sink_units 0 [expr {$half - 1}]]] \
   [paired ota.MFP [units_of ota.MFP {vss snp vcmctl} {vss snn vcmctl}]] \
   [paired ota.MKP [lrange $sink_units $half end]]]
-lappend rows input n [list \
-  [folded ota.M1a vss vss vss] \
-  [paired ota.M1a [units_of ota.M1a {tail fnn inp} {tail fnp inn} 2] 0.5] \
-  [folded ota.M1a vss vss vss 0.5]]
-lappend rows tail n [list \
-  [folded ota.MT vss tail vtail]]
-
 # gain boosters
 lappend rows ncas_p p [list \
   {ncas.M8 1 {gnp vdd} {nload}} \
@@ -407,8 +415,8 @@ foreach port $ports {
     box values [um [expr {$x - 0.15}]] [um $y] [um [expr {$x + 0.15}]] [um [expr {$y + 0.1}]]
     label $port c metal3
   } elseif {[info exists tracks($port)]} {
-    set y [lindex $tracks($port) 0]
-    box values [um -1] [um [expr {$y - 0.15}]] [um 1] [um [expr {$y + 0.15}]]
+    lassign [lindex $track_span($port) 0] x1 x2 y
+    box values [um $x1] [um [expr {$y - 0.15}]] [um $x2] [um [expr {$y + 0.15}]]
     label $port c metal2
   } else {
     error "port $port is not drawn"
