@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+# the python that carries the klayout module
+PYTHON_EXE ?= python3
 
 SOURCES := $(wildcard design/src/*.cir)
 SCHEMATICS := $(wildcard design/*.sch)
@@ -7,7 +9,7 @@ NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all requirements schematics check-schematics netlists test staircase settling layout
+.PHONY: all requirements schematics check-schematics netlists test staircase settling layout layout-plot
 
 all: requirements netlists staircase settling layout
 
@@ -72,3 +74,7 @@ settling: netlists
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sespa_core.tcl </dev/null
 	@test -s build/layout/sespa_core.mag || { echo "magic wrote no build/layout/sespa_core.mag" >&2; exit 1; }
+
+layout-plot: layout netlists
+	signoff extract signoff/sespa_core.toml sespa_core
+	$(PYTHON_EXE) tools/plot_layout.py
