@@ -97,10 +97,12 @@ proc join_units {units} {
 }
 
 # long fingers are split so that no diffusion lies 15 um from its ring (LU.2)
-proc split_of {key} {
+proc split_of {key {even 0}} {
   global size longest_finger
   lassign $size($key) type width length nf
-  expr {max(1, int(ceil(double($width) / $nf / $longest_finger - 1e-9)))}
+  set split [expr {max(1, int(ceil(double($width) / $nf / $longest_finger - 1e-9)))}]
+  if {$even && $nf * $split % 2} { incr split }
+  return $split
 }
 
 proc fingers_of {key split} {
@@ -296,11 +298,11 @@ proc folded {key source drain gate {gap ""}} {
 }
 
 proc paired {key units {gap ""}} {
-  concat $key [split_of $key] [join_units $units] [list $gap]
+  concat $key [split_of $key 1] [join_units $units] [list $gap]
 }
 
 proc units_of {key a b {devices 1}} {
-  centroid $a $b [expr {$devices * [fingers_of $key [split_of $key]] / 2}]
+  centroid $a $b [expr {$devices * [fingers_of $key [split_of $key 1]] / 2}]
 }
 
 # ota
@@ -308,25 +310,31 @@ set sink_units [units_of ota.MKP {vss snp vnsnk} {vss snn vnsnk}]
 set half [expr {[llength $sink_units] / 2}]
 
 set rows {}
+set longest_finger 6
 lappend rows pcas_p p [list \
   {pcas.M6 1 {gcp pfp} {vcasp}} \
-  {pcas.M4 1 {pfp vdd pfn} {vpsrc vpsrc}} \
+  [paired pcas.M4 [units_of pcas.M4 {vdd pfp vpsrc} {vdd pfn vpsrc}]] \
   {pcas.M10 1 {psense psenta pload psentb psense} {gcp vcasp vcasp gcn}} \
   {pcas.M14 1 {psenta vdd psentb} {vpsrc vpsrc}} \
   {pcas.M6 1 {pfn gcn} {vcasp}}]
+set longest_finger 20
 lappend rows pcas_n n [list \
   {pcas.M16 1 {psense vss pload} {psense pload}} \
   {pcas.M1 1 {vss ptail} {vtail}} \
   {pcas.M2 2 {pfp ptail pfn ptail pfp} {fnp fnn fnn fnp}} \
   {pcas.M8 1 {gcp vss gcn} {pload pload}}]
+set longest_finger 10
 lappend rows input n [list \
   [folded ota.M1a vss vss vss] \
   [paired ota.M1a [units_of ota.M1a {tail fnn inp} {tail fnp inn} 2] 0.5] \
   [folded ota.M1a vss vss vss 0.5]]
+set longest_finger 5
 lappend rows tail n [list \
   [folded ota.MT vss tail vtail]]
+set longest_finger 20
 lappend rows source p [list \
   [paired ota.MSP [units_of ota.MSP {vdd fnp vpsrc} {vdd fnn vpsrc}]]]
+set longest_finger 10
 lappend rows cascode_p p [list \
   [folded ota.MCP fnp outp gcp] \
   [folded ota.MCP fnn outn gcn]]
@@ -345,9 +353,11 @@ lappend rows cmfb_n n [list \
   {cmfb.Mn 1 {rbn vcm} {p1} 0.6} \
   {cmfb.Mn 1 {vcmfb rtn} {p2}} \
   {cmfb.Mn 1 {rtn vnsnk} {p1} 0.6}]
+set longest_finger 7.5
 lappend rows cascode_n n [list \
   [folded ota.MNP snp outp gnp] \
   [folded ota.MNP snn outn gnn]]
+set longest_finger 20
 lappend rows sink n [list \
   [paired ota.MKP [lrange $sink_units 0 [expr {$half - 1}]]] \
   [paired ota.MFP [units_of ota.MFP {vss snp vcmctl} {vss snn vcmctl}]] \
@@ -359,9 +369,10 @@ lappend rows ncas_p p [list \
   {ncas.M2 2 {nfp ntail nfn ntail nfp} {snp snn snn snp}} \
   {ncas.M16 1 {nsense vdd nload} {nsense nload}} \
   {ncas.M8 1 {vdd gnn} {nload}}]
+set longest_finger 6
 lappend rows ncas_n n [list \
   {ncas.M6 1 {gnp nfp} {vcasn}} \
-  {ncas.M4 1 {nfp vss nfn} {vnsnk vnsnk}} \
+  [paired ncas.M4 [units_of ncas.M4 {vss nfp vnsnk} {vss nfn vnsnk}]] \
   {ncas.M10 1 {nsense nsenta nload nsentb nsense} {gnp vcasn vcasn gnn}} \
   {ncas.M14 1 {nsenta vss nsentb} {vnsnk vnsnk}} \
   {ncas.M6 1 {nfn gnn} {vcasn}}]
