@@ -5,7 +5,9 @@ foreach stale [glob -nocomplain *.mag] { file delete $stale }
 snap internal
 cellname rename (UNNAMED) sespa_core
 
-# device sizes: type, W, L, nf as in the schematic
+# device sizes: type, W, L and nf as in the schematic, one entry for each
+# matched group under the name of its first device (ota.M1a for the four
+# input devices, ota.MSP for MSP and MSN, cmfb.Mn for every nmos switch)
 array set size {
   ota.M1a    {nfet_01v8_lvt 40 0.5 2}
   ota.MT     {nfet_01v8 80 1 4}
@@ -116,7 +118,7 @@ proc segment_width {key count} {
 }
 
 # one row of devices between its tracks, inside its own ring
-proc row_height {segments} {
+proc row_nets {segments} {
   global size pitch band
   set source_nets {}
   set gate_nets {}
@@ -158,7 +160,6 @@ proc ring {kind x1 y1 x2 y2} {
     set tap psubdiff
     set contact psubdiffcont
   }
-  set inset [expr {$band / 2.0}]
   foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $band}] $x1 [expr {$y2 - $band}] $x2 $y2 \
       $x1 $y1 [expr {$x1 + $band}] $y2 [expr {$x2 - $band}] $y1 $x2 $y2] {
     paint_box $tap $a $b $c $d
@@ -170,9 +171,9 @@ proc ring {kind x1 y1 x2 y2} {
   }
 }
 
-proc draw_row {name kind segments ybase} {
+proc draw_row {kind segments ybase} {
   global size pitch track band half_width tracks column_x track_span
-  lassign [row_height $segments] source_nets gate_nets tallest
+  lassign [row_nets $segments] source_nets gate_nets tallest
   set ring_net [expr {$kind eq "p" ? "vdd" : "vss"}]
   if {$ring_net ni $source_nets} { lappend source_nets $ring_net }
 
@@ -202,6 +203,8 @@ proc draw_row {name kind segments ybase} {
     set finger [expr {$width / double([fingers_of $key $split])}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $finger l $length \
       nf $count m 1 guard 0 topc 1 botc 0]
+    # with gate contacts on top only the generator puts the diffusion below
+    # its origin, by 0.155 um (nfet) or 0.18 um (pfet)
     set shift [expr {[string match p* $type] ? 0.18 : 0.155}]
     set contact_gap [expr {[string match p* $type] ? 0.235 : 0.19}]
     set span [segment_width $key $count]
@@ -305,11 +308,10 @@ proc units_of {key a b {devices 1}} {
   centroid $a $b [expr {$devices * [fingers_of $key [split_of $key 1]] / 2}]
 }
 
-# ota
-set sink_units [units_of ota.MKP {vss snp vnsnk} {vss snn vnsnk}]
-set half [expr {[llength $sink_units] / 2}]
-
+# rows from top to bottom, each with the longest finger it may take
 set rows {}
+
+# pcas booster
 set longest_finger 6
 lappend rows pcas_p p [list \
   {pcas.M6 1 {gcp pfp} {vcasp}} \
@@ -323,6 +325,7 @@ lappend rows pcas_n n [list \
   {pcas.M1 1 {vss ptail} {vtail}} \
   {pcas.M2 2 {pfp ptail pfn ptail pfp} {fnp fnn fnn fnp}} \
   {pcas.M8 1 {gcp vss gcn} {pload pload}}]
+# ota input pair with its dummies, tail and sources
 set longest_finger 10
 lappend rows input n [list \
   [folded ota.M1a vss vss vss] \
@@ -338,6 +341,7 @@ set longest_finger 10
 lappend rows cascode_p p [list \
   [folded ota.MCP fnp outp gcp] \
   [folded ota.MCP fnn outn gcn]]
+# cmfb between the output cascodes
 lappend rows cmfb_p p [list \
   {cmfb.Mp 1 {vnsnk rtp vcmfb} {p1b p2b}} \
   {cmfb.Mp 1 {vcm rbp outp} {p1b p2b}} \
@@ -358,11 +362,14 @@ lappend rows cascode_n n [list \
   [folded ota.MNP snp outp gnp] \
   [folded ota.MNP snn outn gnn]]
 set longest_finger 20
+set sink_units [units_of ota.MKP {vss snp vnsnk} {vss snn vnsnk}]
+set half [expr {[llength $sink_units] / 2}]
 lappend rows sink n [list \
   [paired ota.MKP [lrange $sink_units 0 [expr {$half - 1}]]] \
   [paired ota.MFP [units_of ota.MFP {vss snp vcmctl} {vss snn vcmctl}]] \
   [paired ota.MKP [lrange $sink_units $half end]]]
-# gain boosters
+
+# ncas booster
 lappend rows ncas_p p [list \
   {ncas.M8 1 {gnp vdd} {nload}} \
   [folded ncas.M1 vdd ntail vpsrc] \
@@ -384,6 +391,7 @@ foreach {name kind segments} $rows {
   if {$kind eq "c"} { continue }
   set half_width [expr {max($half_width, [row_content $segments] / 2.0 + 1.3)}]
 }
+# metal3 columns from left to right, mirrored about the centre line
 set columns {vss vdd gcp gnp pfp nfp fnp snp outp rtp rbp inp psense pload tail vpsrc vtail vnsnk vcm vcmfb vcmctl nload nsense inn rbn rtn outn snn fnn nfn pfn gnn gcn vdd vss}
 set half_width [expr {max($half_width, [llength $columns] * $column_pitch / 2.0 + 1.0)}]
 
@@ -393,18 +401,18 @@ foreach net $columns {
   incr index
 }
 
+# rows, drawn upwards
+set stack {}
+foreach {name kind segments} $rows { set stack [linsert $stack 0 [list $kind $segments]] }
 set y 0
-set row_names {}
-foreach {name kind segments} $rows { set row_names [linsert $row_names 0 $name] ; set row($name) [list $kind $segments] }
-foreach name $row_names {
-  lassign $row($name) kind segments
+foreach entry $stack {
+  lassign $entry kind segments
   if {$kind eq "c"} {
     set y [expr {[draw_channel $segments $y] + $row_gap}]
   } else {
-    set y [expr {[draw_row $name $kind $segments $y] + $row_gap}]
+    set y [expr {[draw_row $kind $segments $y] + $row_gap}]
   }
 }
-set top_y [expr {$y - $row_gap}]
 
 # columns
 foreach net $columns {

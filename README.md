@@ -44,10 +44,11 @@ ended in SIGNOFF OPEN, with the planted fault caught.
 | sfdr (stretch) | at least 70 |  | dB |  | not measured, no model yet |
 
 What is not built or not met stands in `signoff/pending`, which CI prints: the
-drawn core and its own configuration, the real-number model and its two rows,
-the datasheet, three of the four planted faults (the one in place fails
-booster_above_bandwidth), the fault asked for by design review R6, and the runs
-at the specification's crossings. `doc/design_review.rst` keeps
+benches of the amplifier on the extracted core, the bench of the core's own dc
+gain, the real-number model and its two rows, the datasheet, two of the four
+planted faults (the two in place fail booster_above_bandwidth and the core's
+LVS), the fault asked for by design review R6, and the runs at the
+specification's crossings. `doc/design_review.rst` keeps
 the design review with the test that covers each finding, and
 `doc/design_notes.rst` the failures met on the way.
 
@@ -98,11 +99,12 @@ doublet of the gain boosting.
 |---|---|
 | `design/src/*.cir` | hand-written device lists of the seven leaf cells, with the reason for each size |
 | `design/*.sch` | xschem schematics generated from them by `design/schgen.py` |
-| `spice/` | hand-written upper levels, `sespa_core` (with its estimated wire loads) and `sespa` |
+| `spice/` | hand-written upper levels, `sespa_core` and `sespa` |
+| `layout/` | the Magic script that draws `sespa_core` |
 | `bench/` | ngspice testbenches, one per figure source, and their shared parts in `bench/parts/` |
 | `tools/` | the waveform measurement used by the transient benches, and the plot scripts |
 | `tests/` | tests of the measurement and of the switches and phases, with their decks in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`sespa.toml` for the amplifier, `sespa_core.toml` for the drawn core), the locked limits and the pending list |
 
 ## Blocks
 
@@ -127,3 +129,37 @@ Top-level ports of `sespa`:
 | gain4 | in | range select, high for x4, changed only in the first half of phi1 |
 | ibias | in | 20 uA bias current into the pin |
 | vdd, vss | supply | 1.71 V to 1.89 V, -40 C to 85 C |
+
+## Layout
+
+The core (`sespa_core`: the OTA, both boosters and the CMFB) is drawn in
+Magic by `layout/sespa_core.tcl` (`make layout`), which places the kit's
+device generators and draws every wire. Each device's type, W, L and nf stand
+in one table at the top of the script, and a finger longer than the row allows
+is split into parallel fingers. The devices stand in rows, each row in its own
+substrate or well ring, with its source and drain tracks (metal2) below the
+devices and its gate tracks above them. Nets that join rows run on metal3
+columns, which carry the port labels. The input pair is a common-centroid
+array (ABBA) with a dummy at each end, and the PMOS sources, the NMOS sinks and
+the booster input pairs are interleaved. The CMFB capacitors are MIM units
+beside the CMFB switches, between the output cascodes, and reach their columns
+through a channel of metal2 tracks.
+
+`signoff run signoff/sespa_core.toml` checks the drawn core against
+`spice/sespa_core.spice` with the netlists of its four leaves
+(`build/netlist/sespa_core.spice`), which holds no wire estimate. The planted
+layout fault `tests/faults/input_dummy_drain.patch` must fail its LVS.
+
+| Figure | Value |
+|---|---|
+| DRC (KLayout and Magic) | no error |
+| LVS | match |
+| area (`sespa_core.area_um2`) | 15157 um² |
+| wiring capacitance (`sespa_core.wiring_fF`) | 1325 fF, of which 633 fF lie between vdd and vss |
+
+![sespa_core layout](doc/layout.png)
+
+The plot is drawn by `tools/plot_layout.py` (`make layout-plot`) from the GDS
+that `signoff extract` writes. From the top: the rows of the pcas booster, the
+input pair and tail, the PMOS sources and cascodes, the CMFB with its
+capacitors, the NMOS cascodes and sinks, and the rows of the ncas booster.
