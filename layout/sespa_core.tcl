@@ -41,7 +41,7 @@ array set size {
 set track 0.3
 set pitch 0.6
 set band 0.41
-set column_pitch 1.0
+set column_pitch 0.8
 set row_gap 1.6
 set longest_finger 20
 
@@ -256,29 +256,29 @@ proc via_stack {x y} {
   via via2 $x $y 0.16
 }
 
-# the cmfb capacitors sit beside the channel, two above it and two below,
-# and the channel tracks run from their plates to the columns
+# the cmfb capacitors sit in the channel between the cmfb rows, outside the
+# columns, two above its tracks and two below
 proc draw_channel {nets ybase} {
-  global size pitch track half_width tracks column_x
+  global size pitch track tracks column_x cap_x
   lassign $size(cmfb.C) type width length
-  set y [expr {$ybase + 0.5}]
+  set plate [expr {$length / 2.0 + 0.2}]
+  set lower [expr {$ybase + 0.5 + $plate}]
+  set y [expr {$lower + $plate + 1.8}]
   foreach net [lreverse $nets] {
     set channel_y($net) $y
     set y [expr {$y + $pitch}]
   }
-  set ytop [expr {$y - $pitch + 0.5}]
-  set plate_x [expr {$half_width + 1.0 + $width / 2.0 + 0.93}]
-  foreach {side level top bottom} {-1 1 vcmfb outp  -1 -1 rtp rbp  1 1 vcmfb outn  1 -1 rtn rbn} {
-    set xc [expr {$side * $plate_x}]
-    if {$level > 0} {
-      set yc [expr {$ytop + 2.0 + $length / 2.0}]
-    } else {
-      set yc [expr {$ybase - 2.0 - $length / 2.0}]
-    }
+  set upper [expr {$y - $pitch + 1.8 + $plate}]
+  foreach {side yc top bottom} [list -1 $upper vcmfb outp  -1 $lower rtp rbp \
+      1 $upper vcmfb outn  1 $lower rtn rbn] {
+    set xc [expr {$side * $cap_x}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $width l $length m 1]
     box values [um $xc] [um $yc] [um $xc] [um $yc]
-    getcell $cell child 0 0
-    foreach {net x half} [list $top [expr {$xc - 0.73}] 0.5 $bottom [expr {$xc + $width / 2.0 + 0.67}] 0.3] {
+    # right-hand capacitors are flipped so both sides bring the bottom plate
+    # out towards the centre
+    getcell $cell {*}[expr {$side > 0 ? "h" : ""}] child 0 0
+    foreach {net x half} [list $top [expr {$xc + $side * 0.73}] 0.5 \
+        $bottom [expr {$xc - $side * ($width / 2.0 + 0.67)}] 0.3] {
       paint_box metal4 [expr {$x - $half}] $yc [expr {$x + $half}] $channel_y($net)
       via_stack $x $channel_y($net)
       lappend reach($net) $x
@@ -291,7 +291,7 @@ proc draw_channel {nets ybase} {
       [expr {[lindex $xs end] + 0.3}] [expr {$y + $track / 2}]
     lappend tracks($net) $y
   }
-  return $ytop
+  return [expr {$upper + $plate + 0.5}]
 }
 
 proc folded {key source drain gate {gap ""}} {
@@ -393,7 +393,10 @@ foreach {name kind segments} $rows {
 }
 # metal3 columns from left to right, mirrored about the centre line
 set columns {vss vdd gcp gnp pfp nfp fnp snp outp rtp rbp inp psense pload tail vpsrc vtail vnsnk vcm vcmfb vcmctl nload nsense inn rbn rtn outn snn fnn nfn pfn gnn gcn vdd vss}
-set half_width [expr {max($half_width, [llength $columns] * $column_pitch / 2.0 + 1.0)}]
+set column_edge [expr {([llength $columns] - 1) * $column_pitch / 2.0 + 0.2}]
+lassign $size(cmfb.C) type width length
+set cap_x [expr {$column_edge + 0.6 + $width / 2.0 + 0.93}]
+set half_width [expr {max($half_width, $cap_x + $width / 2.0 + 0.93)}]
 
 set index 0
 foreach net $columns {

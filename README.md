@@ -141,9 +141,9 @@ substrate or well ring, with its source and drain tracks (metal2) below the
 devices and its gate tracks above them. Nets that join rows run on metal3
 columns, which carry the port labels. The input pair is a common-centroid
 array (ABBA) with a dummy at each end, and the PMOS sources, the NMOS sinks and
-the booster input pairs are interleaved. The CMFB capacitors are MIM units
-beside the CMFB switches, between the output cascodes, and reach their columns
-through a channel of metal2 tracks.
+the booster input pairs are interleaved. The CMFB capacitors are MIM units in
+a channel between the two CMFB rows, outside the columns and between the output
+cascodes, and reach their columns through metal2 tracks.
 
 `signoff run signoff/sespa_core.toml` checks the drawn core against
 `spice/sespa_core.spice` with the netlists of its four leaves
@@ -154,12 +154,13 @@ layout fault `tests/faults/input_dummy_drain.patch` must fail its LVS.
 |---|---|
 | DRC (KLayout and Magic) | no error |
 | LVS | match |
-| area (`sespa_core.area_um2`) | 15157 um² |
-| wiring capacitance (`sespa_core.wiring_fF`) | 1325 fF, of which 633 fF lie between vdd and vss |
+| area (`sespa_core.area_um2`) | 12023 um² |
+| wiring capacitance (`sespa_core.wiring_fF`) | 1332 fF, of which 637 fF lie between vdd and vss |
 
 ![sespa_core layout](doc/layout.png)
 
 The plot is drawn by `tools/plot_layout.py` (`make layout-plot`) from the GDS
 that `signoff extract` writes. From the top: the rows of the pcas booster, the
-input pair and tail, the PMOS sources and cascodes, the CMFB with its
-capacitors, the NMOS cascodes and sinks, and the rows of the ncas booster.
+input pair and tail, the PMOS sources and cascodes, the CMFB rows with the
+capacitors between them, the NMOS cascodes and sinks, and the rows of the ncas
+booster.
