@@ -92,6 +92,8 @@ doublet of the gain boosting.
 | xschem | netlists of the leaf cells, with the kit's symbols |
 | SKY130 (sky130A under `$PDK_ROOT`) | devices and models |
 | Python 3 with numpy, matplotlib and pytest | measurement, plots and tests (`requirements.txt`) |
+| Magic, with the kit's sky130A technology | draws the core from `layout/sespa_core.tcl` |
+| Python with the KLayout module (`$PYTHON_EXE`) | the layout plot |
 
 ## Layout of the repository
 
