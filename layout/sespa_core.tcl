@@ -10,28 +10,28 @@ cellname rename (UNNAMED) sespa_core
 # input devices, ota.MSP for MSP and MSN, cmfb.Mn for every nmos switch)
 array set size {
   ota.M1a    {nfet_01v8_lvt 40 0.5 2}
-  ota.MT     {nfet_01v8 80 1 4}
-  ota.MSP    {pfet_01v8 240 1 12}
-  ota.MCP    {pfet_01v8_lvt 160 0.35 8}
-  ota.MNP    {nfet_01v8_lvt 60 0.5 4}
-  ota.MKP    {nfet_01v8 100 2 4}
-  ota.MFP    {nfet_01v8 20 2 2}
-  ncas.M1    {pfet_01v8 16 1 2}
-  ncas.M2    {pfet_01v8_lvt 4 0.35 1}
-  ncas.M4    {nfet_01v8 10.3 2 1}
-  ncas.M6    {nfet_01v8_lvt 1.7 0.5 1}
-  ncas.M8    {pfet_01v8 2 0.5 1}
-  ncas.M10   {nfet_01v8_lvt 1 0.5 1}
-  ncas.M14   {nfet_01v8 1.7 2 1}
-  ncas.M16   {pfet_01v8 1 0.5 1}
-  pcas.M1    {nfet_01v8 6.4 1 1}
-  pcas.M2    {nfet_01v8_lvt 2 0.5 1}
-  pcas.M4    {pfet_01v8 12 1 1}
-  pcas.M6    {pfet_01v8_lvt 4.6 0.35 1}
-  pcas.M8    {nfet_01v8 3.4 2 1}
-  pcas.M10   {pfet_01v8_lvt 1 0.5 1}
-  pcas.M14   {pfet_01v8 2 1 1}
-  pcas.M16   {nfet_01v8 1.7 2 1}
+  ota.MT     {nfet_01v8 75 1 25}
+  ota.MSP    {pfet_01v8 500 1 12}
+  ota.MCP    {pfet_01v8_lvt 480 0.35 8}
+  ota.MNP    {nfet_01v8_lvt 240 0.5 8}
+  ota.MKP    {nfet_01v8 201 3 4}
+  ota.MFP    {nfet_01v8 27 3 2}
+  ncas.M1    {pfet_01v8 33.3 1 2}
+  ncas.M2    {pfet_01v8_lvt 16 0.35 1}
+  ncas.M4    {nfet_01v8 27.4 3 1}
+  ncas.M6    {nfet_01v8_lvt 14.1 0.5 1}
+  ncas.M8    {pfet_01v8 8 0.5 4}
+  ncas.M10   {nfet_01v8_lvt 2 0.5 1}
+  ncas.M14   {nfet_01v8 4.05 3 1}
+  ncas.M16   {pfet_01v8 2 0.5 1}
+  pcas.M1    {nfet_01v8 6.4 1 2}
+  pcas.M2    {nfet_01v8_lvt 10 0.5 1}
+  pcas.M4    {pfet_01v8 33.3 1 2}
+  pcas.M6    {pfet_01v8_lvt 56.4 0.35 1}
+  pcas.M8    {nfet_01v8 8 0.5 4}
+  pcas.M10   {pfet_01v8_lvt 16 0.35 1}
+  pcas.M14   {pfet_01v8 3.63 1 1}
+  pcas.M16   {nfet_01v8 2 0.5 1}
   cmfb.Mn    {nfet_01v8_lvt 1 0.15 1}
   cmfb.Mp    {pfet_01v8_lvt 1 0.35 1}
   cmfb.C     {cap_mim_m3_1 7 7 1}
@@ -312,19 +312,21 @@ proc units_of {key a b {devices 1}} {
 set rows {}
 
 # pcas booster
-set longest_finger 6
+set longest_finger 10
 lappend rows pcas_p p [list \
-  {pcas.M6 1 {gcp pfp} {vcasp}} \
+  [folded pcas.M6 pfp gcp vcasp] \
   [paired pcas.M4 [units_of pcas.M4 {vdd pfp vpsrc} {vdd pfn vpsrc}]] \
-  {pcas.M10 1 {psense psenta pload psentb psense} {gcp vcasp vcasp gcn}} \
+  [paired pcas.M10 [units_of pcas.M10 {psenta psense gcp} {psenta pload vcasp}]] \
+  [paired pcas.M10 [units_of pcas.M10 {psentb pload vcasp} {psentb psense gcn}]] \
   {pcas.M14 1 {psenta vdd psentb} {vpsrc vpsrc}} \
-  {pcas.M6 1 {pfn gcn} {vcasp}}]
+  [folded pcas.M6 pfn gcn vcasp]]
 set longest_finger 20
 lappend rows pcas_n n [list \
   {pcas.M16 1 {psense vss pload} {psense pload}} \
-  {pcas.M1 1 {vss ptail} {vtail}} \
+  [folded pcas.M1 vss ptail vtail] \
   {pcas.M2 2 {pfp ptail pfn ptail pfp} {fnp fnn fnn fnp}} \
-  {pcas.M8 1 {gcp vss gcn} {pload pload}}]
+  [paired pcas.M8 [units_of pcas.M8 {vss gcp pload} {vss gcn pload}]]]
+
 # ota input pair with its dummies, tail and sources
 set longest_finger 10
 lappend rows input n [list \
@@ -334,13 +336,20 @@ lappend rows input n [list \
 set longest_finger 5
 lappend rows tail n [list \
   [folded ota.MT vss tail vtail]]
+
+# the sources and the sinks fill two rows each, the second row taking the
+# mirror of the first half of the array, so each pair is common-centroid in
+# both directions
+set longest_finger 21
+set source_units [units_of ota.MSP {vdd fnp vpsrc} {vdd fnn vpsrc}]
+set half [expr {[llength $source_units] / 2}]
+lappend rows source_a p [list [paired ota.MSP [lrange $source_units 0 [expr {$half - 1}]]]]
+lappend rows source_b p [list [paired ota.MSP [lrange $source_units $half end]]]
 set longest_finger 20
-lappend rows source p [list \
-  [paired ota.MSP [units_of ota.MSP {vdd fnp vpsrc} {vdd fnn vpsrc}]]]
-set longest_finger 10
 lappend rows cascode_p p [list \
   [folded ota.MCP fnp outp gcp] \
   [folded ota.MCP fnn outn gcn]]
+
 # cmfb between the output cascodes
 lappend rows cmfb_p p [list \
   {cmfb.Mp 1 {vnsnk rtp vcmfb} {p1b p2b}} \
@@ -357,32 +366,37 @@ lappend rows cmfb_n n [list \
   {cmfb.Mn 1 {rbn vcm} {p1} 0.6} \
   {cmfb.Mn 1 {vcmfb rtn} {p2}} \
   {cmfb.Mn 1 {rtn vnsnk} {p1} 0.6}]
-set longest_finger 7.5
+
+set longest_finger 15
 lappend rows cascode_n n [list \
   [folded ota.MNP snp outp gnp] \
   [folded ota.MNP snn outn gnn]]
-set longest_finger 20
+set longest_finger 17
 set sink_units [units_of ota.MKP {vss snp vnsnk} {vss snn vnsnk}]
 set half [expr {[llength $sink_units] / 2}]
-lappend rows sink n [list \
-  [paired ota.MKP [lrange $sink_units 0 [expr {$half - 1}]]] \
+set quarter [expr {$half / 2}]
+lappend rows sink_a n [list \
+  [paired ota.MKP [lrange $sink_units 0 [expr {$quarter - 1}]]] \
   [paired ota.MFP [units_of ota.MFP {vss snp vcmctl} {vss snn vcmctl}]] \
+  [paired ota.MKP [lrange $sink_units $quarter [expr {$half - 1}]]]]
+lappend rows sink_b n [list \
   [paired ota.MKP [lrange $sink_units $half end]]]
 
 # ncas booster
+set longest_finger 10
 lappend rows ncas_p p [list \
-  {ncas.M8 1 {gnp vdd} {nload}} \
+  [folded ncas.M8 vdd gnp nload] \
   [folded ncas.M1 vdd ntail vpsrc] \
   {ncas.M2 2 {nfp ntail nfn ntail nfp} {snp snn snn snp}} \
   {ncas.M16 1 {nsense vdd nload} {nsense nload}} \
-  {ncas.M8 1 {vdd gnn} {nload}}]
-set longest_finger 6
+  [folded ncas.M8 vdd gnn nload]]
 lappend rows ncas_n n [list \
-  {ncas.M6 1 {gnp nfp} {vcasn}} \
+  [folded ncas.M6 nfp gnp vcasn] \
   [paired ncas.M4 [units_of ncas.M4 {vss nfp vnsnk} {vss nfn vnsnk}]] \
-  {ncas.M10 1 {nsense nsenta nload nsentb nsense} {gnp vcasn vcasn gnn}} \
+  [paired ncas.M10 [units_of ncas.M10 {nsenta nsense gnp} {nsenta nload vcasn}]] \
+  [paired ncas.M10 [units_of ncas.M10 {nsentb nload vcasn} {nsentb nsense gnn}]] \
   {ncas.M14 1 {nsenta vss nsentb} {vnsnk vnsnk}} \
-  {ncas.M6 1 {nfn gnn} {vcasn}}]
+  [folded ncas.M6 nfn gnn vcasn]]
 
 set ports {inp inn outp outn vcmfb vcmctl vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vdd vss}
 

@@ -142,8 +142,10 @@ is split into parallel fingers. The devices stand in rows, each row in its own
 substrate or well ring, with its source and drain tracks (metal2) below the
 devices and its gate tracks above them. Nets that join rows run on metal3
 columns, which carry the port labels. The input pair is a common-centroid
-array (ABBA) with a dummy at each end, and the PMOS sources, the NMOS sinks and
-the booster input pairs are interleaved. The CMFB capacitors are MIM units in
+array (ABBA) with a dummy at each end. The PMOS sources and the NMOS sinks fill
+two rows each, common-centroid in both directions, with the CMFB-steered sinks
+in the middle of the upper sink row, and the booster input pairs and sense pairs
+are interleaved. The CMFB capacitors are MIM units in
 a channel between the two CMFB rows, outside the columns and between the output
 cascodes, and reach their columns through metal2 tracks.
 
@@ -156,13 +158,13 @@ layout fault `tests/faults/input_dummy_drain.patch` must fail its LVS.
 |---|---|
 | DRC (KLayout and Magic) | no error |
 | LVS | match |
-| area (`sespa_core.area_um2`) | 12023 um² |
-| wiring capacitance (`sespa_core.wiring_fF`) | 1332 fF, of which 637 fF lie between vdd and vss |
+| area (`sespa_core.area_um2`) | 18041 um² |
+| wiring capacitance (`sespa_core.wiring_fF`) | 2245 fF, of which 1007 fF lie between vdd and vss |
 
 ![sespa_core layout](doc/layout.png)
 
 The plot is drawn by `tools/plot_layout.py` (`make layout-plot`) from the GDS
 that `signoff extract` writes. From the top: the rows of the pcas booster, the
-input pair and tail, the PMOS sources and cascodes, the CMFB rows with the
-capacitors between them, the NMOS cascodes and sinks, and the rows of the ncas
-booster.
+input pair and tail, the two rows of PMOS sources and the PMOS cascodes, the CMFB rows with the
+capacitors between them, the NMOS cascodes, the two rows of sinks, and the
+rows of the ncas booster.
