@@ -3,6 +3,7 @@ import argparse
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 # layer, datatype and colour of what a reader needs to follow the wiring
@@ -45,7 +46,10 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
+    # the core is a tall stack of rows, so it is shown lying on its side
+    layout = view.active_cellview().layout()
+    layout.transform(db.ICplxTrans(1, 90, False, 0, 0))
+    box = layout.top_cell().dbbox().enlarged(1.0, 1.0)
     scale = args.size / max(box.width(), box.height())
     width, height = int(box.width() * scale), int(box.height() * scale)
     view.resize(width, height)

@@ -145,9 +145,9 @@ columns, which carry the port labels. The input pair is a common-centroid
 array (ABBA) with a dummy at each end. The PMOS sources and the NMOS sinks fill
 two rows each, common-centroid in both directions, with the CMFB-steered sinks
 in the middle of the upper sink row, and the booster input pairs and sense pairs
-are interleaved. The CMFB capacitors are MIM units in
-a channel between the two CMFB rows, outside the columns and between the output
-cascodes, and reach their columns through metal2 tracks.
+are interleaved. The CMFB capacitors are MIM units in a channel between the two
+CMFB rows, outside the columns and between the output cascodes, and reach their
+columns through metal2 tracks.
 
 `signoff run signoff/sespa_core.toml` checks the drawn core against
 `spice/sespa_core.spice` with the netlists of its four leaves
@@ -164,7 +164,8 @@ layout fault `tests/faults/input_dummy_drain.patch` must fail its LVS.
 ![sespa_core layout](doc/layout.png)
 
 The plot is drawn by `tools/plot_layout.py` (`make layout-plot`) from the GDS
-that `signoff extract` writes. From the top: the rows of the pcas booster, the
-input pair and tail, the two rows of PMOS sources and the PMOS cascodes, the CMFB rows with the
-capacitors between them, the NMOS cascodes, the two rows of sinks, and the
-rows of the ncas booster.
+that `signoff extract` writes, turned a quarter turn so that the top of the
+core is on the left. From left to right: the rows of the pcas booster, the
+input pair and tail, the two rows of PMOS sources and the PMOS cascodes, the
+CMFB rows with the capacitors between them, the NMOS cascodes, the two rows of
+sinks, and the rows of the ncas booster.
