@@ -238,7 +238,7 @@ proc draw_row {kind segments ybase} {
     lappend reach($ring_net) $x
   }
   foreach {net y} $placed {
-    if {[info exists column_x($net)]} { lappend reach($net) $column_x($net) }
+    if {[info exists column_x($net)]} { lappend reach($net) {*}$column_x($net) }
     set xs [lsort -real $reach($net)]
     set x1 [expr {[lindex $xs 0] - 0.3}]
     set x2 [expr {[lindex $xs end] + 0.3}]
@@ -414,7 +414,7 @@ set half_width [expr {max($half_width, $cap_x + $width / 2.0 + 0.93)}]
 
 set index 0
 foreach net $columns {
-  set column_x($net) [expr {($index - ([llength $columns] - 1) / 2.0) * $column_pitch}]
+  lappend column_x($net) [expr {($index - ([llength $columns] - 1) / 2.0) * $column_pitch}]
   incr index
 }
 
@@ -432,21 +432,19 @@ foreach entry $stack {
 }
 
 # columns
-foreach net $columns {
-  set x $column_x($net)
-  if {![info exists tracks($net)]} {
-    unset column_x($net)
-    continue
-  }
+foreach net [array names column_x] {
+  if {![info exists tracks($net)]} { error "column $net has no track" }
   set ys [lsort -real $tracks($net)]
-  paint_box metal3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.5}]
-  foreach y $ys { via2 $x $y }
+  foreach x $column_x($net) {
+    paint_box metal3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.5}]
+    foreach y $ys { via2 $x $y }
+  }
 }
 
 # ports
 foreach port $ports {
   if {[info exists column_x($port)]} {
-    set x $column_x($port)
+    set x [lindex $column_x($port) 0]
     set y [lindex [lsort -real $tracks($port)] 0]
     box values [um [expr {$x - 0.15}]] [um $y] [um [expr {$x + 0.15}]] [um [expr {$y + 0.1}]]
     label $port c metal3

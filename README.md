@@ -159,7 +159,7 @@ layout fault `tests/faults/input_dummy_drain.patch` must fail its LVS.
 | DRC (KLayout and Magic) | no error |
 | LVS | match |
 | area (`sespa_core.area_um2`) | 18041 um² |
-| wiring capacitance (`sespa_core.wiring_fF`) | 2245 fF, of which 1007 fF lie between vdd and vss |
+| wiring capacitance (`sespa_core.wiring_fF`) | 2289 fF, of which 1034 fF lie between vdd and vss |
 
 ![sespa_core layout](doc/layout.png)
 
