@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+# the python that carries the klayout module
+PYTHON_EXE ?= python3
 
 SOURCES := $(wildcard design/src/*.cir)
 SCHEMATICS := $(wildcard design/*.sch)
@@ -7,9 +9,9 @@ NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all requirements schematics check-schematics netlists test staircase settling crossings mismatch
+.PHONY: all requirements schematics check-schematics netlists test staircase settling layout layout-plot crossings mismatch
 
-all: requirements netlists staircase settling
+all: requirements netlists staircase settling layout
 
 # pip refuses a system python marked externally managed unless told to
 requirements: build/requirements.stamp
@@ -34,7 +36,9 @@ check-schematics: schematics
 		exit 1; \
 	fi
 
-netlists: $(NETLISTS)
+CORE_LEAVES := sespa_ota sespa_boost_ncas sespa_boost_pcas sespa_cmfb
+
+netlists: $(NETLISTS) build/netlist/sespa_core.spice
 	@test -n "$(NETLISTS)" || { echo "no schematics in design" >&2; exit 1; }
 
 # xschem can exit non-zero after writing a netlist (pins left open), so the
@@ -45,7 +49,11 @@ build/netlist/%.spice: design/%.sch
 		--rcfile $(XSCHEMRC) -o ../build/netlist $*.sch
 	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
 
-test: requirements netlists
+# the core's LVS schematic is its own level followed by its four leaves
+build/netlist/sespa_core.spice: spice/sespa_core.spice $(patsubst %,build/netlist/%.spice,$(CORE_LEAVES))
+	cat $^ > $@
+
+test: requirements netlists layout
 	python3 -m pytest tests/
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration in signoff/" >&2; exit 1; }
 	@status=0; \
@@ -62,6 +70,14 @@ staircase: netlists
 settling: netlists
 	signoff sim signoff/sespa.toml settle --corner tt
 	python3 tools/plot_settling.py
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sespa_core.tcl </dev/null
+	@test -s build/layout/sespa_core.mag || { echo "magic wrote no build/layout/sespa_core.mag" >&2; exit 1; }
+
+layout-plot: layout netlists
+	signoff extract signoff/sespa_core.toml sespa_core
+	$(PYTHON_EXE) tools/plot_layout.py
 
 # sweeps outside CI; the generated reports keep failures too
 crossings: netlists
