@@ -40,10 +40,10 @@ chn gcn_o vss 1e-18
 .ends sespa_core_probed
 
 .subckt sespa_probed vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias sump sumn vcmfb_bias vdd vss
-xbias ibias vcmi vpsrc vnsnk vcasn vcasp vdd vss sespa_bias
+xbias ibias vtail vcmi vpsrc vnsnk vcasn vcasp vdd vss sespa_bias
 xphases phi1 phi2 gain4 p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss sespa_phases
 xgain vinp vinn sump sumn voutp voutn vcm vcmi p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss sespa_gain
-xcore sumn sump voutp voutn vcm ibias vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vcmfb_bias vdd vss sespa_core_probed
+xcore sumn sump voutp voutn vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vcmfb_bias vdd vss sespa_core_probed
 csump sump vss 30f
 csumn sumn vss 30f
 .ends sespa_probed
