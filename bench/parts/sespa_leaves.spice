@@ -42,10 +42,10 @@ cnn gnn_o vss 1e-18
 
 * sespa_loops with the core above in place of sespa_core
 .subckt sespa_loops_leaves vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias sump sumn vcmfb vdd vss
-xbias ibias vcmi vpsrc vnsnk vcasn vcasp vdd vss sespa_bias
+xbias ibias vtail vcmi vpsrc vnsnk vcasn vcasp vdd vss sespa_bias
 xphases phi1 phi2 gain4 p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss sespa_phases
 xgain vinp vinn sump sumn voutp voutn vcm vcmi p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss sespa_gain
-xcore inp inn voutp voutn vcmfb vcmctl vcm ibias vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vdd vss sespa_core_leaves
+xcore inp inn voutp voutn vcmfb vcmctl vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vdd vss sespa_core_leaves
 csump sump vss 30f
 csumn sumn vss 30f
 
