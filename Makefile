@@ -9,7 +9,7 @@ NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all requirements schematics check-schematics netlists test staircase settling layout layout-plot crossings mismatch
+.PHONY: all requirements schematics check-schematics netlists test staircase settling layout layout-plot extract wires wires-update crossings mismatch
 
 all: requirements netlists staircase settling layout
 
@@ -53,7 +53,7 @@ build/netlist/%.spice: design/%.sch
 build/netlist/sespa_core.spice: spice/sespa_core.spice $(patsubst %,build/netlist/%.spice,$(CORE_LEAVES))
 	cat $^ > $@
 
-test: requirements netlists layout
+test: requirements netlists layout wires
 	python3 -m pytest tests/
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration in signoff/" >&2; exit 1; }
 	@status=0; \
@@ -75,9 +75,22 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sespa_core.tcl </dev/null
 	@test -s build/layout/sespa_core.mag || { echo "magic wrote no build/layout/sespa_core.mag" >&2; exit 1; }
 
-layout-plot: layout netlists
-	signoff extract signoff/sespa_core.toml sespa_core
+layout-plot: extract
 	$(PYTHON_EXE) tools/plot_layout.py
+
+extract: layout netlists
+	signoff extract signoff/sespa_core.toml sespa_core
+
+# The leaf-schematic benches carry the drawn core's wiring from this file.
+# [[rebuilt]] in signoff/sespa.toml holds the copy in bench/parts to it, and
+# wires-update renews that copy after the layout changes.
+wires: extract
+	@mkdir -p build/wires
+	python3 tools/core_wires.py build/extracted/sespa_core.spice spice/sespa_core.spice \
+		--out build/wires/sespa_core_wires.spice
+
+wires-update: wires
+	cp build/wires/sespa_core_wires.spice bench/parts/sespa_core_wires.spice
 
 # sweeps outside CI; the generated reports keep failures too
 crossings: netlists

@@ -100,3 +100,37 @@ def test_bad_levels_fail(tmp_path, damage):
     result = run(tmp_path)
     assert result.returncode != 0
     assert figure(result.stdout) is None
+
+
+def run_three(folder, *extra):
+    return subprocess.run([sys.executable, TOOL, "--only", "-0.8", "0", "0.8",
+                           "--name", "dc_gain_db", *extra], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+
+
+@pytest.mark.parametrize("low, high", [(77.0, 79.5), (79.5, 77.0)])
+def test_three_levels_take_the_worse_end(tmp_path, low, high):
+    write(tmp_path / "levels.txt", {-0.8: low, 0: 91.0, 0.8: high})
+    result = run_three(tmp_path)
+    assert result.returncode == 0, result.stderr
+    value = [line for line in result.stdout.splitlines() if line.startswith("dc_gain_db =")]
+    assert value and float(value[0].split("=")[1]) == pytest.approx(77.0)
+
+
+def test_three_levels_missing_end_fails(tmp_path):
+    write(tmp_path / "levels.txt", {-0.8: 77.0, 0: 91.0})
+    result = run_three(tmp_path)
+    assert result.returncode != 0
+    assert "dc_gain_db" not in result.stdout
+
+
+def test_three_levels_refuse_other_levels(tmp_path):
+    write(tmp_path / "levels.txt", {-0.8: 77.0, 0: 91.0, 0.8: 78.0, 0.4: 88.0})
+    assert run_three(tmp_path).returncode != 0
+
+
+def test_unknown_level_fails(tmp_path):
+    write(tmp_path / "levels.txt", {0.85: 77.0})
+    result = subprocess.run([sys.executable, TOOL, "--only", "0.85"], capture_output=True,
+                            text=True, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode != 0
