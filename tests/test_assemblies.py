@@ -10,7 +10,7 @@ LEAVES = os.path.join(ROOT, "bench", "parts", "sespa_leaves.spice")
 TOP = os.path.join(ROOT, "spice", "sespa.spice")
 CORE = os.path.join(ROOT, "spice", "sespa_core.spice")
 
-# the core's estimated wiring goes once the core is drawn
+# the drawn core's wiring, which only the leaf assembly carries
 WIRES = "sespa_core_wires"
 AC_GROUND_MAX = 1e-17
 
@@ -123,6 +123,7 @@ def differences(product, assembly, cells=None):
     product_ports, product_elements = product
     product_elements = [element for element in product_elements if element.cell != WIRES]
     shown, members, assembly_elements = without_probes(*assembly)
+    assembly_elements = [element for element in assembly_elements if element.cell != WIRES]
 
     found = []
     named = {element.name: element for element in assembly_elements}

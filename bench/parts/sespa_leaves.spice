@@ -1,19 +1,23 @@
 * The booster loops can only be broken inside the core, so the benches that
-* use this file run on the leaf schematics, not on the drawn core, and carry
-* none of its wiring. The deck brings the leaves itself, because once the core
-* is drawn they are no longer cells of the configuration; while they are,
-* signoff drops these copies for its own. tests/test_assemblies.py holds both
-* subcircuits to the product netlists.
+* use this file run on the leaf schematics, not on the drawn core. They carry
+* the drawn core's wiring between the nets of the core's own level, taken from
+* its extraction, with the cascode-gate wiring on the ota side of the probes.
+* The deck brings the leaves itself, because once the core is drawn they are
+* no longer cells of the configuration; while they are, signoff drops these
+* copies for its own. tests/test_assemblies.py holds both subcircuits to the
+* product netlists.
 .include build/netlist/sespa_ota.spice
 .include build/netlist/sespa_boost_ncas.spice
 .include build/netlist/sespa_boost_pcas.spice
 .include build/netlist/sespa_cmfb.spice
+.include bench/parts/sespa_core_wires.spice
 
 .subckt sespa_core_leaves inp inn outp outn vcmfb vcmctl vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vdd vss
 xota inp inn outp outn fnp fnn snp snn gcp_o gcn_o gnp_o gnn_o vtail vpsrc vnsnk vcmctl vdd vss sespa_ota
 xboostn snp snn gnp gnn gnp_o gnn_o vcasn vpsrc vnsnk vdd vss sespa_boost_ncas
 xboostp fnp fnn gcp gcn gcp_o gcn_o vcasp vtail vpsrc vdd vss sespa_boost_pcas
 xcmfb outp outn vcm vnsnk vcmfb p1 p1b p2 p2b vdd vss sespa_cmfb
+xwires inp inn outp outn vcmfb vcmctl vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vdd fnn fnp gcn_o gcp_o gnn_o gnp_o snn snp vss sespa_core_wires
 
 * Booster loops at the cascode gates. The common-mode sense of each booster
 * sits on the gate side of the probe, so the common-mode injection breaks the
