@@ -5,19 +5,19 @@ M1b fnn inp tail vss nfet_01v8_lvt W=40 L=0.5 nf=2 $ twin of M1a
 M2a fnp inn tail vss nfet_01v8_lvt W=40 L=0.5 nf=2 $ matches M1a
 M2b fnp inn tail vss nfet_01v8_lvt W=40 L=0.5 nf=2 $ matches M1a
 * tail
-MT tail vtail vss vss nfet_01v8 W=75 L=1 nf=25 $ 500 uA, 25 reference units
+MT tail vtail vss vss nfet_01v8 W=80 L=1 nf=25 $ 500 uA, 25 units, W trimmed for the finger count
 * pmos sources
-MSP fnp vpsrc vdd vdd pfet_01v8 W=500 L=1 nf=12 $ 600 uA, 30 reference units
-MSN fnn vpsrc vdd vdd pfet_01v8 W=500 L=1 nf=12 $ 600 uA, 30 reference units
+MSP fnp vpsrc vdd vdd pfet_01v8 W=500 L=1 nf=30 $ 600 uA, vdsat 0.20 V at ss_hot
+MSN fnn vpsrc vdd vdd pfet_01v8 W=500 L=1 nf=30 $ matches MSP
 * pmos cascodes
-MCP outp gcp fnp vdd pfet_01v8_lvt W=480 L=0.35 nf=8 $ lvt for gate level at cold
-MCN outn gcn fnn vdd pfet_01v8_lvt W=480 L=0.35 nf=8 $ lvt for gate level at cold
+MCP outp gcp fnp vdd pfet_01v8_lvt W=480 L=0.35 nf=8 $ lvt for gate level at cold, vdsat 0.13 V at ss_hot
+MCN outn gcn fnn vdd pfet_01v8_lvt W=480 L=0.35 nf=8 $ matches MCP
 * nmos cascodes
-MNP outp gnp snp vss nfet_01v8_lvt W=240 L=0.5 nf=8 $ vdsat
-MNN outn gnn snn vss nfet_01v8_lvt W=240 L=0.5 nf=8 $ vdsat
+MNP outp gnp snp vss nfet_01v8_lvt W=300 L=0.5 nf=10 $ vdsat 0.10 V at ss_hot
+MNN outn gnn snn vss nfet_01v8_lvt W=300 L=0.5 nf=10 $ matches MNP
 * sinks
-MKP snp vnsnk vss vss nfet_01v8 W=201 L=3 nf=4 $ fixed share, long for flicker
-MKN snn vnsnk vss vss nfet_01v8 W=201 L=3 nf=4 $ fixed share
-MFP snp vcmfb vss vss nfet_01v8 W=27 L=3 nf=2 $ steered by the cmfb
-MFN snn vcmfb vss vss nfet_01v8 W=27 L=3 nf=2 $ steered by the cmfb
+MKP snp vnsnk vss vss nfet_01v8 W=185 L=3 nf=13 $ fixed share, L=3 for flicker
+MKN snn vnsnk vss vss nfet_01v8 W=185 L=3 nf=13 $ matches MKP
+MFP snp vcmfb vss vss nfet_01v8 W=54 L=3 nf=4 $ steered by the cmfb, 80 um2 of gate next to cc
+MFN snn vcmfb vss vss nfet_01v8 W=54 L=3 nf=4 $ matches MFP
 .ends
