@@ -134,3 +134,124 @@ swings toward its rail. The boosters hold the incremental gain there at
 75.3 dB, 1.3 dB above the limit, against 90 dB at mid-scale. This is the
 tightest row of the first cut. Lower cascode Vdsat or a smaller common-mode
 error of the bias replicas would widen it.
+
+Wide-swing bias and the five-corner headroom
+--------------------------------------------
+
+The resistor replicas of the first cut were replaced by a wide-swing cascode
+bias generator in ``sespa_bias``. Every reference is cascoded so that its
+drain sits at the level of the devices it mirrors: the source reference at the
+fold level (vcasp plus the Vsg of a cascode replica), the sink reference at
+the sink-node level (vcasn minus the Vgs of a cascode replica) and the tail
+reference at the tail level (vcmi minus the Vgs of an input-pair replica).
+The three gate levels vcasp, vcasn and vcmi come from current-fed lvt diodes
+at several times the density of the devices they set. The input branch is
+self-cascoded on the ibias pin, and every other branch is fed from it, so no
+level depends on a level further down the chain and the generator has no
+zero-current state.
+
+With the levels set, the headroom at 1.71 V decided the widths. At ss_hot the
+output sits within 0.46 V of either rail, and the source or sink and its
+cascode need 50 mV above Vdsat each. The sources went to W = 500 um (Vdsat
+0.20 V at ss_hot), the PMOS cascodes to 480 um, the NMOS cascodes to 240 um and
+the sinks to W/L = 76 in all. The single diode cannot follow the Vdsat of the
+standard PMOS sources exactly, and the source margin ends about 40 mV larger at
+ss_hot than at ss_cold. The diode widths were trimmed over the five corners so
+that the PMOS cascode at ss_hot and the sources at ss_cold share what is left.
+
+Mirror ratios and finger widths
+-------------------------------
+
+In the first operating point with the new bias, the OTA tail, drawn as four
+20 um fingers, carried 544 uA at tt against 25 reference units of one 3.2 um
+finger, and the input pair took the excess from the sinks. The same effect
+put the load mirror of ``sespa_boost_pcas`` at 4.75 instead of 4, and the
+sources, drawn as twelve fingers, 2 % under 30 reference units. Each mirror is
+now drawn in fingers of its reference's width: the tail as 25 fingers of
+3.2 um, the sources as 30 fingers of 16.67 um, the sinks and the booster
+folding sinks in fingers of about 13.7 um, and the booster loads in fingers of
+their diode's width. The currents then hold within 1.5 % of their ratios over
+the corners.
+
+Operating points outside the sign-off settings
+----------------------------------------------
+
+The scratch operating-point runs used while sizing were first made without
+the ngspice settings of the sign-off runs (``ngbehavior=hsa`` among them). In
+that session the tail trimmed to 75 um carried 500 uA, while the sign-off
+settings gave 470 uA, and the output common mode of the clocked amplifier came
+out 30 mV to 50 mV above the estimate of the DC run. Every trim was redone
+with the sign-off settings, and the DC estimate now agrees with the clocked
+amplifier within about 15 mV.
+
+Booster common-mode sense off balance
+-------------------------------------
+
+``sespa_boost_pcas`` held the PMOS cascode gates 136 mV to 168 mV below vcasp
+at every corner. Its output branches carried 6 uA at tt (2.8 uA at ss_hot)
+against the 10 uA at which the load mirror balances the sense pairs, so the
+sense pairs were switched over to one side and the booster's common-mode loop
+left the fold nodes about 0.1 V low. The PMOS cascodes then sat 0.2 V into
+triode at ss_hot. The branch current is the difference of the folding sources
+and half the tail, so an error of a few percent in either is a large error in
+the branch. Both boosters now run 20 uA branches, the pcas tail is trimmed for
+its real Vds, the sense tails are trimmed for the load balance, and the sense
+pairs are wider. The common-mode offset of both boosters is now within
+15 mV of their references.
+
+Model check failures at narrow fingers
+--------------------------------------
+
+With the load mirror of ``sespa_boost_pcas`` drawn in 1 um and 1.5 um fingers
+at L = 0.5 um to 1 um, a plain ngspice run stopped in the BSIM parameter
+check (Pclm or Dsub negative) of the kit's bin for that geometry. The
+sign-off runs skip the model check and gave figures for these devices. Those
+bins are avoided, and the loads use 2 um fingers.
+
+Follower-based cascode level
+----------------------------
+
+To make vcasp follow the Vdsat of the standard PMOS sources instead of the
+overdrive of an lvt diode, a PMOS source follower from vpsrc was tried, with
+the lvt diode stacked on its source. The feeder that supplies the follower
+sits at a Vsd just under its own Vdsat by construction, so it failed the
+50 mV rule for bias devices at every corner. The follower was dropped.
+
+Sink flicker noise after the widening
+-------------------------------------
+
+With the sinks widened at L = 2 um, the noise row read 10.35 nV/rtHz at
+ff_hot. The sinks gave 4.0 nV/rtHz (fixed share) and 2.5 nV/rtHz (steered
+share) per side, almost all of it flicker noise of nfet_01v8, which at a given
+current and W/L falls with the square of the length. The sinks were drawn at
+L = 3 um with the same W/L, and the row fell to 9.5 nV/rtHz.
+
+Steered share against the CMFB capacitors
+-----------------------------------------
+
+With cascoded references the sink gate level that balances the currents
+follows vnsnk within the ratio errors, and the switched-capacitor CMFB turns
+that difference one for one into output common-mode error. With a steered
+share of W = 27 um at L = 3 um (40 uA a side, gm about 0.4 mS) a ratio error
+of 1.5 % still gave -12 mV at ss_cold to +10 mV at ff_hot in the DC estimate,
+and the clocked amplifier added up to 12 mV of switch charge at ff_hot. The
+steered share was doubled to W = 54 um (about 75 uA of the 343 uA a side).
+That is 160 um2 of gate per side on vcmfb, twice the share that the first cut
+found too large, against 0.2 pF of sense capacitors. The steady state of the
+CMFB does not depend on that capacitance, but each refresh now removes only
+about 40 % of the error, and the clocked amplifier reaches its level after
+about six periods. The common-mode error at the end of phi2 is -11 mV
+(ss_cold) to +14 mV (ff_hot).
+
+Booster bandwidth after the wider cascodes
+------------------------------------------
+
+The wider cascodes tripled the gate capacitance that the boosters drive, and
+the lower booster unity-gain frequency fell to 57 MHz at ss_hot_rclow, under
+the x1 closed-loop bandwidth of 75 MHz (ugf_over_bandwidth 0.76). The pcas
+common-mode loop had 36 deg of margin, its second pole on the gates of the
+larger load mirror. The pcas input pair was widened to W = 20 um, the ncas
+input pair to W = 32 um on a 60 uA tail, the pcas loads were shortened to
+L = 0.5 um and the ncas sense pairs narrowed to lower their common-mode
+crossover. The lower booster unity-gain frequency is now 1.49 to 1.78 times the
+x1 bandwidth, and the least booster margin is 56.7 deg.

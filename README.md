@@ -108,8 +108,8 @@ doublet of the gain boosting.
 
 | Block | Function |
 |---|---|
-| `sespa_bias` | bias lines from the 20 uA input (the input pin is the tail gate line), cascode gate references and the summing-node reset level vcmi from replicas |
-| `sespa_ota` | NMOS-input folded cascode, 250 uA per input device, 600 uA PMOS sources, part of each sink steered by the CMFB |
+| `sespa_bias` | wide-swing cascode bias from the 20 uA input: cascoded references whose drains sit at the fold, sink and tail levels, the cascode gate levels vcasp and vcasn and the summing-node reset level vcmi from current-fed diodes |
+| `sespa_ota` | NMOS-input folded cascode, 250 uA per input side, 600 uA PMOS sources, a fifth of each sink steered by the CMFB |
 | `sespa_boost_ncas` | PMOS-input folded-cascode booster for the NMOS cascodes, with its own common-mode loop referenced to vcasn |
 | `sespa_boost_pcas` | NMOS-input folded-cascode booster for the PMOS cascodes, with its own common-mode loop referenced to vcasp |
 | `sespa_cmfb` | switched-capacitor CMFB, 0.1 pF sense and refresh capacitors per side |
