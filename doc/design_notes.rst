@@ -153,11 +153,15 @@ zero-current state.
 With the levels set, the headroom at 1.71 V decided the widths. At ss_hot the
 output sits within 0.46 V of either rail, and the source or sink and its
 cascode need 50 mV above Vdsat each. The sources went to W = 500 um (Vdsat
-0.20 V at ss_hot), the PMOS cascodes to 480 um, the NMOS cascodes to 240 um and
-the sinks to W/L = 76 in all. The single diode cannot follow the Vdsat of the
-standard PMOS sources exactly, and the source margin ends about 40 mV larger at
-ss_hot than at ss_cold. The diode widths were trimmed over the five corners so
-that the PMOS cascode at ss_hot and the sources at ss_cold share what is left.
+0.20 V at ss_hot), the PMOS cascodes to 480 um, the NMOS cascodes to 300 um and
+the sinks to W/L = 80 in all, which keeps the gm of the sources and sinks at
+1.45 and 0.91 times that of the input pair at tt. The single diode cannot
+follow the Vdsat of the standard PMOS sources exactly, and the source margin
+ends 30 mV larger at ss_hot than at ss_cold. The diode widths were trimmed
+over the five corners so that the PMOS cascode at ss_hot and the sources at
+ss_cold share what is left. At the output common mode of the clocked
+amplifier, the least margin of any OTA, booster or bias device is 51 mV (the
+sources at ss_cold and the extreme output levels).
 
 Mirror ratios and finger widths
 -------------------------------

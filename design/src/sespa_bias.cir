@@ -27,7 +27,7 @@ MK1 vcasn vcasn vss vss nfet_01v8_lvt W=0.66 L=0.9 $ trimmed at five corners for
 MK2 ka vnsnk vss vss nfet_01v8 W=13.7 L=3 $ 20 uA, sink unit, a 17.5th of the sinks
 MK3 vnsnk vcasn ka vss nfet_01v8_lvt W=17.6 L=0.5 $ nmos cascode density, so ka sits at the sink level
 * summing-node reset level
-MC1 vcmi vcmi vss vss nfet_01v8_lvt W=0.42 L=1 $ about 8 times the pair density, 90 mV or more on the tail
+MC1 vcmi vcmi vss vss nfet_01v8_lvt W=0.42 L=1 $ 15 times the pair density, sets the tail vds
 * tail reference, drain at the tail level
 MT1 ta vtail vss vss nfet_01v8 W=3.2 L=1 $ 20 uA, tail unit
 MT2 vtail vcmi ta vss nfet_01v8_lvt W=6.4 L=0.5 $ input pair density, so ta sits at the tail level

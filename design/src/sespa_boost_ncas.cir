@@ -1,12 +1,12 @@
 .subckt sespa_boost_ncas snp snn gnp gnn sensep sensen vcasn vpsrc vnsnk vdd vss
 * tail
-M1 tail vpsrc vdd vdd pfet_01v8 W=48.3 L=1 nf=3 $ 40 uA, two source units
+M1 tail vpsrc vdd vdd pfet_01v8 W=48.3 L=1 nf=3 $ 60 uA, three source units, W trimmed for its vsd
 * input pair
-M2 fp snp tail vdd pfet_01v8_lvt W=32 L=0.35 $ gm for 130 MHz into the cascode gates at tt
+M2 fp snp tail vdd pfet_01v8_lvt W=32 L=0.35 $ gm for 150 MHz into the cascode gates at tt
 M3 fn snn tail vdd pfet_01v8_lvt W=32 L=0.35 $ matches M2
 * folding sinks
-M4 fp vnsnk vss vss nfet_01v8 W=34.25 L=3 nf=2 $ 40 uA, two sink units
-M5 fn vnsnk vss vss nfet_01v8 W=34.25 L=3 nf=2 $ 40 uA, two sink units
+M4 fp vnsnk vss vss nfet_01v8 W=34.25 L=3 nf=2 $ 50 uA, two and a half sink units
+M5 fn vnsnk vss vss nfet_01v8 W=34.25 L=3 nf=2 $ 50 uA, two and a half sink units
 * cascodes
 M6 gnp vcasn fp vss nfet_01v8_lvt W=17.6 L=0.5 $ 20 uA at main cascode density
 M7 gnn vcasn fn vss nfet_01v8_lvt W=17.6 L=0.5 $ 20 uA at main cascode density

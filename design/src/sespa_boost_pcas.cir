@@ -2,7 +2,7 @@
 * tail
 M1 tail vtail vss vss nfet_01v8 W=6.0 L=1 nf=2 $ 40 uA, W trimmed for its vds above the unit
 * input pair
-M2 fp fnp tail vss nfet_01v8_lvt W=20 L=0.5 $ gm for 130 MHz into the cascode gates at tt
+M2 fp fnp tail vss nfet_01v8_lvt W=20 L=0.5 $ gm for 140 MHz into the cascode gates at tt
 M3 fn fnn tail vss nfet_01v8_lvt W=20 L=0.5 $ matches M2
 * folding sources
 M4 fp vpsrc vdd vdd pfet_01v8 W=33.3 L=1 nf=2 $ 40 uA, two source units
