@@ -244,8 +244,8 @@ That is 160 um2 of gate per side on vcmfb, twice the share that the first cut
 found too large, against 0.2 pF of sense capacitors. The steady state of the
 CMFB does not depend on that capacitance, but each refresh now removes only
 about 40 % of the error, and the clocked amplifier reaches its level after
-about six periods. The common-mode error at the end of phi2 is -11 mV
-(ss_cold) to +14 mV (ff_hot).
+about seven periods. The common-mode error at the end of phi2 settles to
+-10 mV (ss_cold) to +14 mV (ff_hot).
 
 Booster bandwidth after the wider cascodes
 ------------------------------------------
