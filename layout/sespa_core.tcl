@@ -10,27 +10,27 @@ cellname rename (UNNAMED) sespa_core
 # input devices, ota.MSP for MSP and MSN, cmfb.Mn for every nmos switch)
 array set size {
   ota.M1a    {nfet_01v8_lvt 40 0.5 2}
-  ota.MT     {nfet_01v8 75 1 25}
-  ota.MSP    {pfet_01v8 500 1 12}
+  ota.MT     {nfet_01v8 80 1 25}
+  ota.MSP    {pfet_01v8 500 1 30}
   ota.MCP    {pfet_01v8_lvt 480 0.35 8}
-  ota.MNP    {nfet_01v8_lvt 240 0.5 8}
-  ota.MKP    {nfet_01v8 201 3 4}
-  ota.MFP    {nfet_01v8 27 3 2}
-  ncas.M1    {pfet_01v8 33.3 1 2}
-  ncas.M2    {pfet_01v8_lvt 16 0.35 1}
-  ncas.M4    {nfet_01v8 27.4 3 1}
-  ncas.M6    {nfet_01v8_lvt 14.1 0.5 1}
+  ota.MNP    {nfet_01v8_lvt 300 0.5 10}
+  ota.MKP    {nfet_01v8 185 3 13}
+  ota.MFP    {nfet_01v8 54 3 4}
+  ncas.M1    {pfet_01v8 48.3 1 3}
+  ncas.M2    {pfet_01v8_lvt 32 0.35 1}
+  ncas.M4    {nfet_01v8 34.25 3 2}
+  ncas.M6    {nfet_01v8_lvt 17.6 0.5 1}
   ncas.M8    {pfet_01v8 8 0.5 4}
   ncas.M10   {nfet_01v8_lvt 2 0.5 1}
-  ncas.M14   {nfet_01v8 4.05 3 1}
+  ncas.M14   {nfet_01v8 3.68 3 1}
   ncas.M16   {pfet_01v8 2 0.5 1}
-  pcas.M1    {nfet_01v8 6.4 1 2}
-  pcas.M2    {nfet_01v8_lvt 10 0.5 1}
+  pcas.M1    {nfet_01v8 6.0 1 2}
+  pcas.M2    {nfet_01v8_lvt 20 0.5 1}
   pcas.M4    {pfet_01v8 33.3 1 2}
   pcas.M6    {pfet_01v8_lvt 56.4 0.35 1}
   pcas.M8    {nfet_01v8 8 0.5 4}
   pcas.M10   {pfet_01v8_lvt 16 0.35 1}
-  pcas.M14   {pfet_01v8 3.63 1 1}
+  pcas.M14   {pfet_01v8 3.49 1 1}
   pcas.M16   {nfet_01v8 2 0.5 1}
   cmfb.Mn    {nfet_01v8_lvt 1 0.15 1}
   cmfb.Mp    {pfet_01v8_lvt 1 0.35 1}
