@@ -90,22 +90,22 @@ foreach level -0.8 0.8 0
     if $group = 13
       set block = xbias
       set model = nfet_01v8
-      set devices = ( xm0 xm1 xm4 xm5 xm8 )
+      set devices = ( xmi1 xmn1 xmn3 xmk2 xmt1 )
     end
     if $group = 14
       set block = xbias
       set model = pfet_01v8
-      set devices = ( xm2 xm3 xm6 xm10 )
+      set devices = ( xmp2 xmp4 xmp6 xmp8 xmp10 )
     end
     if $group = 15
       set block = xbias
       set model = nfet_01v8_lvt
-      set devices = ( xm7 xm11 )
+      set devices = ( xmi2 xmn2 xmn4 xmk1 xmk3 xmc1 xmt2 )
     end
     if $group = 16
       set block = xbias
       set model = pfet_01v8_lvt
-      set devices = ( xm9 )
+      set devices = ( xmp1 xmp3 xmp5 xmp7 xmp9 xmp11 )
     end
     foreach device $devices
       let id = @m.xdut.{$block}.{$device}.msky130_fd_pr__{$model}[id]
