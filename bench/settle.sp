@@ -34,7 +34,7 @@ xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 set num_threads=1
 if $start_found = 1
   save v(vinp) v(vinn) v(voutp) v(voutn) v(vcm) v(phi1) v(phi2) v(gain4) v(vdd)
-  save v(xdut.sump) v(xdut.sumn) v(xdut.xcore.xota.tail) v(xdut.vcmfb)
+  save v(xdut.sump) v(xdut.sumn) v(xdut.vcmfb)
   tran 0.1n 3400n 0 0.2n
 
   let ind = v(vinp) - v(vinn)
@@ -53,7 +53,6 @@ if $start_found = 1
   let at = op_time - 1n
   meas tran op_sump find v(xdut.sump) at=at
   meas tran op_sumn find v(xdut.sumn) at=at
-  meas tran op_tail find v(xdut.xcore.xota.tail) at=at
   meas tran op_sink_gate find v(xdut.vcmfb) at=at
 end
 .endc
