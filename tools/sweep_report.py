@@ -178,16 +178,23 @@ def mismatch_report(results, directions, samples):
 
 
 def collect(jobs, workers):
-    def one(job):
-        config, bench, corner, samples = job
-        text = run_sim(config, bench, corner, samples)
-        try:
-            return (bench, corner), parse_sim(text, bench, corner)
-        except ReportError as error:
-            return (bench, corner), error
+    """Jobs of one bench run in turn, because a bench's run folder is emptied by each run."""
+    by_bench = {}
+    for job in jobs:
+        by_bench.setdefault(job[1], []).append(job)
+
+    def one_bench(bench_jobs):
+        results = []
+        for config, bench, corner, samples in bench_jobs:
+            text = run_sim(config, bench, corner, samples)
+            try:
+                results.append(((bench, corner), parse_sim(text, bench, corner)))
+            except ReportError as error:
+                results.append(((bench, corner), error))
+        return results
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, jobs))
+        return [result for results in pool.map(one_bench, by_bench.values()) for result in results]
 
 
 def main(argv=None):
