@@ -93,8 +93,8 @@ wires-update: wires
 	cp build/wires/sespa_core_wires.spice bench/parts/sespa_core_wires.spice
 
 # sweeps outside CI; the generated reports keep failures too
-crossings: netlists
+crossings: netlists layout
 	python3 tools/sweep_report.py crossings --out doc/crossings.rst
 
-mismatch: netlists
+mismatch: netlists layout
 	python3 tools/sweep_report.py mismatch --out doc/mismatch.rst

@@ -92,15 +92,18 @@ so and the item stands in ``signoff/pending``.
      - The models configuration runs no DRC or LVS.
      - medium
      - The drawn core gets its own configuration of kind analog.
-     - Not built yet: the core is not drawn. Listed in ``signoff/pending``.
+     - ``signoff/sespa_core.toml`` runs DRC (KLayout and Magic), LVS and
+       extraction of the drawn core and its bias, with the row on the core's
+       own DC gain. The planted fault ``input_dummy_drain`` must fail its
+       LVS.
    * - R10
      - The architecture ran every bench on the extracted core, while offset and noise
        are defined on the schematic.
      - low
      - The offset and noise benches keep the schematic after the core is
-       drawn.
-     - Not built yet: it applies once the core is drawn. Listed in
-       ``signoff/pending``.
+       drawn. Revised below (R10 revised), because a configuration has one
+       view.
+     - See R10 revised.
    * - R11
      - The x1 closed-loop bandwidth is about 1.5 times the crossover, so the
        booster margin above it was 1.2 to 1.6 times, not 2.
@@ -119,8 +122,9 @@ Review of the first cut
 -----------------------
 
 The first cut was reviewed as built, with its netlists, benches and sign-off
-run. The rows below cover the benches. Where the fix is a change of the
-circuit that is not in yet, the row that tests it stands in ``signoff/pending``.
+run. Each row names the change and the run or test that shows it holds. A row
+whose fix is not built yet says so, and its item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +139,11 @@ circuit that is not in yet, the row that tests it stands in ``signoff/pending``.
      - At ss_hot and the end levels the cascodes sit below Vdsat, so dc_gain
        falls to 75.3 dB, and to 70.7 dB with low passives.
      - high
-     - A wide-swing cascode bias generator and sources sized for the Vdsat
-       budget; the fifth corner ss_hot_rclow.
+     - ``sespa_bias`` is a wide-swing cascode bias generator whose cascoded
+       references sit at the drain levels of the devices they mirror, with
+       the cascode and reset levels from current-fed diodes and no resistor.
+       The sources are widened to 500 um for 0.20 V of Vdsat at ss_hot, and
+       the fifth corner ss_hot_rclow is locked.
      - ``headroom`` on the leaf schematics prints Vds minus Vdsat of every
        OTA, booster and bias device at -0.8 V, 0 V and +0.8 V, and the
        project's row headroom holds the least of them to 50 mV.
@@ -144,10 +151,12 @@ circuit that is not in yet, the row that tests it stands in ``signoff/pending``.
      - The output common mode that the CMFB leaves moves with corner, and
        ``dcgain`` held it at vcm, so no row saw the cascode margin it costs.
      - high
-     - The DC and AC searches find the level of the OTA's common-mode control
-       at which the switched-capacitor CMFB balances, (output common mode -
-       vcm) = (vcmctl - vnsnk), and ``dcgain`` prints the common-mode error at
-       each level.
+     - Every mirror is drawn in fingers of its reference's width with the
+       reference at the copy's drain level, and the CMFB steers 54 um of each
+       sink (about 75 of 343 uA). The DC and AC searches find the level of
+       the OTA's common-mode control at which the switched-capacitor CMFB
+       balances, (output common mode - vcm) = (vcmctl - vnsnk), and
+       ``dcgain`` prints the common-mode error at each level.
      - ``settle`` prints ``cm_error_mv`` after eleven periods that bring the
        CMFB to its periodic steady state, and the project's row cm_error
        holds it within 20 mV.
@@ -166,7 +175,9 @@ circuit that is not in yet, the row that tests it stands in ``signoff/pending``.
      - The common-mode sense sources of ``sespa_boost_pcas`` are in triode,
        and both boosters' branch currents drift with corner.
      - medium
-     - Booster resize.
+     - Both boosters' output branches are set to 20 uA by matched mirror
+       fingers, the sense tails are trimmed, and the ncas booster's tail is
+       raised to 60 uA.
      - The ``headroom`` table and row cover every booster device.
    * - R17
      - ``startup`` saved only the outputs, so a booster stuck near a rail
@@ -195,3 +206,19 @@ circuit that is not in yet, the row that tests it stands in ``signoff/pending``.
      - kT/Cs once per side, the OTA's noise of the amplifying phase, and the
        output noise that the reset phase leaves on Cf.
      - ``noise`` prints each share; ``tests/test_noise.py``.
+   * - R21
+     - The leaves are label grids typed out from SPICE sources by a script,
+       with no wires, so no schematic can be read as a circuit.
+     - medium
+     - Not built yet: the leaves are still typed out by ``design/schgen.py``.
+       Wired schematics are to replace them. Listed in ``signoff/pending``.
+     - LVS of the drawn core and every row unchanged, once they are drawn.
+   * - R10 revised
+     - signoff gives a configuration one view, so once the core's layout key
+       is set the offset and noise benches also run on the extracted core.
+     - low
+     - Offset and noise run on the extracted core, which holds the same
+       devices as the schematic, each finger with its own mismatch draw. The
+       locked offset row says so.
+     - ``offset`` over 30 samples and ``noise`` at every corner in
+       ``signoff run signoff/sespa.toml``, on the extracted core.
