@@ -73,7 +73,9 @@ settling: netlists
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sespa_core.tcl </dev/null
-	@test -s build/layout/sespa_core.mag || { echo "magic wrote no build/layout/sespa_core.mag" >&2; exit 1; }
+	@for cell in sespa_core sespa_bias; do \
+		test -s build/layout/$$cell.mag || { echo "magic wrote no build/layout/$$cell.mag" >&2; exit 1; }; \
+	done
 
 layout-plot: extract
 	$(PYTHON_EXE) tools/plot_layout.py

@@ -35,6 +35,20 @@ array set size {
   cmfb.Mn    {nfet_01v8_lvt 1 0.15 1}
   cmfb.Mp    {pfet_01v8_lvt 1 0.35 1}
   cmfb.C     {cap_mim_m3_1 7 7 1}
+  bias.MI1   {nfet_01v8 3.2 1 1}
+  bias.MI2   {nfet_01v8_lvt 51.2 0.5 1}
+  bias.MN3   {nfet_01v8 1.6 1 1}
+  bias.MN4   {nfet_01v8_lvt 25.6 0.5 1}
+  bias.MP1   {pfet_01v8_lvt 0.97 0.35 1}
+  bias.MP2   {pfet_01v8 16.67 1 1}
+  bias.MP3   {pfet_01v8_lvt 28.2 0.35 1}
+  bias.MP5   {pfet_01v8_lvt 56.4 0.35 1}
+  bias.MP8   {pfet_01v8 8.33 1 1}
+  bias.MK1   {nfet_01v8_lvt 0.66 0.9 1}
+  bias.MK2   {nfet_01v8 13.7 3 1}
+  bias.MK3   {nfet_01v8_lvt 17.6 0.5 1}
+  bias.MC1   {nfet_01v8_lvt 0.42 1 1}
+  bias.MT2   {nfet_01v8_lvt 6.4 0.5 1}
 }
 
 # drawing grid, um
@@ -308,6 +322,78 @@ proc units_of {key a b {devices 1}} {
   centroid $a $b [expr {$devices * [fingers_of $key [split_of $key 1]] / 2}]
 }
 
+# units in a lettered order such as ABBA
+proc spread {order units} {
+  set result {}
+  foreach letter [split $order ""] { lappend result [dict get $units $letter] }
+  return $result
+}
+
+proc rows_half_width {rows} {
+  set half_width 0
+  foreach {name kind segments} $rows {
+    if {$kind eq "c"} { continue }
+    set half_width [expr {max($half_width, [row_content $segments] / 2.0 + 1.3)}]
+  }
+  return $half_width
+}
+
+proc place_columns {columns} {
+  global column_pitch column_x
+  set index 0
+  foreach net $columns {
+    lappend column_x($net) [expr {($index - ([llength $columns] - 1) / 2.0) * $column_pitch}]
+    incr index
+  }
+  expr {([llength $columns] - 1) * $column_pitch / 2.0 + 0.2}
+}
+
+# rows, drawn upwards
+proc draw_rows {rows} {
+  global row_gap
+  set stack {}
+  foreach {name kind segments} $rows { set stack [linsert $stack 0 [list $kind $segments]] }
+  set y 0
+  foreach entry $stack {
+    lassign $entry kind segments
+    if {$kind eq "c"} {
+      set y [expr {[draw_channel $segments $y] + $row_gap}]
+    } else {
+      set y [expr {[draw_row $kind $segments $y] + $row_gap}]
+    }
+  }
+}
+
+proc draw_columns {} {
+  global column_x tracks
+  foreach net [array names column_x] {
+    if {![info exists tracks($net)]} { error "column $net has no track" }
+    set ys [lsort -real $tracks($net)]
+    foreach x $column_x($net) {
+      paint_box metal3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.5}]
+      foreach y $ys { via2 $x $y }
+    }
+  }
+}
+
+proc label_ports {ports} {
+  global column_x tracks track_span
+  foreach port $ports {
+    if {[info exists column_x($port)]} {
+      set x [lindex $column_x($port) 0]
+      set y [lindex [lsort -real $tracks($port)] 0]
+      box values [um [expr {$x - 0.15}]] [um $y] [um [expr {$x + 0.15}]] [um [expr {$y + 0.1}]]
+      label $port c metal3
+    } elseif {[info exists tracks($port)]} {
+      lassign [lindex $track_span($port) 0] x1 x2 y
+      box values [um $x1] [um [expr {$y - 0.15}]] [um $x2] [um [expr {$y + 0.15}]]
+      label $port c metal2
+    } else {
+      error "port $port is not drawn"
+    }
+  }
+}
+
 # rows from top to bottom, each with the longest finger it may take
 set rows {}
 
@@ -400,62 +486,63 @@ lappend rows ncas_n n [list \
 
 set ports {inp inn outp outn vcmfb vcmctl vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vdd vss}
 
-set half_width 0
-foreach {name kind segments} $rows {
-  if {$kind eq "c"} { continue }
-  set half_width [expr {max($half_width, [row_content $segments] / 2.0 + 1.3)}]
-}
+set half_width [rows_half_width $rows]
 # metal3 columns from left to right, mirrored about the centre line
 set columns {vss vdd gcp gnp pfp nfp fnp snp outp rtp rbp inp psense pload tail vpsrc vtail vnsnk vcm vcmfb vcmctl nload nsense inn rbn rtn outn snn fnn nfn pfn gnn gcn vdd vss}
-set column_edge [expr {([llength $columns] - 1) * $column_pitch / 2.0 + 0.2}]
+set column_edge [place_columns $columns]
 lassign $size(cmfb.C) type width length
 set cap_x [expr {$column_edge + 0.6 + $width / 2.0 + 0.93}]
 set half_width [expr {max($half_width, $cap_x + $width / 2.0 + 0.93)}]
 
-set index 0
-foreach net $columns {
-  lappend column_x($net) [expr {($index - ([llength $columns] - 1) / 2.0) * $column_pitch}]
-  incr index
-}
+draw_rows $rows
+draw_columns
+label_ports $ports
 
-# rows, drawn upwards
-set stack {}
-foreach {name kind segments} $rows { set stack [linsert $stack 0 [list $kind $segments]] }
-set y 0
-foreach entry $stack {
-  lassign $entry kind segments
-  if {$kind eq "c"} {
-    set y [expr {[draw_channel $segments $y] + $row_gap}]
-  } else {
-    set y [expr {[draw_row $kind $segments $y] + $row_gap}]
-  }
-}
+# bias generator, its own cell
+load sespa_bias
+array unset column_x
+array unset tracks
+array unset track_span
+set rows {}
 
-# columns
-foreach net [array names column_x] {
-  if {![info exists tracks($net)]} { error "column $net has no track" }
-  set ys [lsort -real $tracks($net)]
-  foreach x $column_x($net) {
-    paint_box metal3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.5}]
-    foreach y $ys { via2 $x $y }
-  }
-}
+# the source reference (A) and its four copies share one common centre, the
+# half units in the middle
+set longest_finger 4.2
+lappend rows bias_source p [list \
+  [paired bias.MP8 [spread BACDECAB {A {vdd pa vpsrc} B {vdd pb vpsrc} C {vdd pc vpsrc} D {vdd pd vpsrc} E {vdd pe vpsrc}}]]]
+set longest_finger 9.4
+lappend rows bias_cascode_p p [list \
+  [folded bias.MP5 pb vtail vcasp] \
+  [folded bias.MP3 pa vpsrc vcasp] \
+  [folded bias.MP3 pd vcasn vcasp] \
+  [folded bias.MP1 vdd vcasp vcasp] \
+  [folded bias.MP3 pe vcmi vcasp] \
+  [folded bias.MP5 pc vnsnk vcasp]]
 
-# ports
-foreach port $ports {
-  if {[info exists column_x($port)]} {
-    set x [lindex $column_x($port) 0]
-    set y [lindex [lsort -real $tracks($port)] 0]
-    box values [um [expr {$x - 0.15}]] [um $y] [um [expr {$x + 0.15}]] [um [expr {$y + 0.1}]]
-    label $port c metal3
-  } elseif {[info exists tracks($port)]} {
-    lassign [lindex $track_span($port) 0] x1 x2 y
-    box values [um $x1] [um [expr {$y - 0.15}]] [um $x2] [um [expr {$y + 0.15}]]
-    label $port c metal2
-  } else {
-    error "port $port is not drawn"
-  }
-}
+set longest_finger 12.8
+lappend rows bias_cascode_n n [list \
+  [folded bias.MI2 na vpsrc ibias] \
+  [folded bias.MN4 nb vcasp ibias] \
+  [folded bias.MI2 im ibias ibias] \
+  [folded bias.MK3 ka vnsnk vcasn] \
+  [folded bias.MT2 ta vtail vcmi] \
+  [folded bias.MK1 vss vcasn vcasn] \
+  [folded bias.MC1 vss vcmi vcmi]]
+
+# the input (A) between its copies
+set longest_finger 0.8
+set mirror [list [paired bias.MI1 [spread ABCBA {A {vss im ibias} B {vss na ibias} C {vss nb ibias}}]]]
+set longest_finger 7
+lappend mirror [folded bias.MI1 vss ta vtail] [folded bias.MK2 vss ka vnsnk]
+lappend rows bias_mirror n $mirror
+
+set columns {vss vdd ibias im na nb vpsrc vcasp pa pb pc pd pe vtail vnsnk vcasn vcmi ka ta vdd vss}
+set column_edge [place_columns $columns]
+set half_width [expr {max([rows_half_width $rows], $column_edge + 1.3)}]
+
+draw_rows $rows
+draw_columns
+label_ports {ibias vtail vcmi vpsrc vnsnk vcasn vcasp vdd vss}
 
 select top cell
 writeall force
