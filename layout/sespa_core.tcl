@@ -505,11 +505,16 @@ array unset tracks
 array unset track_span
 set rows {}
 
-# the source reference (A) and its four copies share one common centre, the
-# half units in the middle
-set longest_finger 4.2
+# each source unit keeps the single finger of the schematic, as wide as one
+# of MSP. Narrower fingers carry up to a fifth more current per um and move
+# vpsrc, so the reference stands between its copies instead of interleaving.
+set longest_finger 17
 lappend rows bias_source p [list \
-  [paired bias.MP8 [spread BACDECAB {A {vdd pa vpsrc} B {vdd pb vpsrc} C {vdd pc vpsrc} D {vdd pd vpsrc} E {vdd pe vpsrc}}]]]
+  [folded bias.MP8 vdd pd vpsrc] \
+  [folded bias.MP2 vdd pb vpsrc] \
+  [folded bias.MP2 vdd pa vpsrc] \
+  [folded bias.MP2 vdd pc vpsrc] \
+  [folded bias.MP8 vdd pe vpsrc]]
 set longest_finger 9.4
 lappend rows bias_cascode_p p [list \
   [folded bias.MP5 pb vtail vcasp] \
@@ -519,21 +524,22 @@ lappend rows bias_cascode_p p [list \
   [folded bias.MP3 pe vcmi vcasp] \
   [folded bias.MP5 pc vnsnk vcasp]]
 
-set longest_finger 12.8
+set longest_finger 14
 lappend rows bias_cascode_n n [list \
   [folded bias.MI2 na vpsrc ibias] \
   [folded bias.MN4 nb vcasp ibias] \
   [folded bias.MI2 im ibias ibias] \
-  [folded bias.MK3 ka vnsnk vcasn] \
   [folded bias.MT2 ta vtail vcmi] \
   [folded bias.MK1 vss vcasn vcasn] \
-  [folded bias.MC1 vss vcmi vcmi]]
+  [folded bias.MC1 vss vcmi vcmi] \
+  [folded bias.MK3 ka vnsnk vcasn] \
+  [folded bias.MK2 vss ka vnsnk]]
 
-# the input (A) between its copies
+# the input (A) between its copies, common-centroid
 set longest_finger 0.8
 set mirror [list [paired bias.MI1 [spread ABCBA {A {vss im ibias} B {vss na ibias} C {vss nb ibias}}]]]
-set longest_finger 7
-lappend mirror [folded bias.MI1 vss ta vtail] [folded bias.MK2 vss ka vnsnk]
+set longest_finger 4
+lappend mirror [folded bias.MI1 vss ta vtail]
 lappend rows bias_mirror n $mirror
 
 set columns {vss vdd ibias im na nb vpsrc vcasp pa pb pc pd pe vtail vnsnk vcasn vcmi ka ta vdd vss}
