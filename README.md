@@ -102,7 +102,7 @@ doublet of the gain boosting.
 | `design/src/*.cir` | hand-written device lists of the seven leaf cells, with the reason for each size |
 | `design/*.sch` | xschem schematics generated from them by `design/schgen.py` |
 | `spice/` | hand-written upper levels, `sespa_core` and `sespa` |
-| `layout/` | the Magic script that draws `sespa_core` |
+| `layout/` | the Magic script that draws `sespa_core` and `sespa_bias` |
 | `bench/` | ngspice testbenches, one per figure source, and their shared parts in `bench/parts/` |
 | `tools/` | the waveform measurement used by the transient benches, and the plot scripts |
 | `tests/` | tests of the measurement and of the switches and phases, with their decks in `tests/cases/` |
@@ -149,10 +149,20 @@ are interleaved. The CMFB capacitors are MIM units in a channel between the two
 CMFB rows, outside the columns and between the output cascodes, and reach their
 columns through metal2 tracks.
 
+The bias generator (`sespa_bias`) is drawn by the same script as a cell of its
+own, in four rows: the PMOS source units, the PMOS cascodes with the vcasp
+diode, the NMOS cascodes with the sink reference and the vcasn and vcmi diodes,
+and the input mirror with the tail reference. The input device is
+common-centroid between its two copies. Each source unit keeps the single finger of the schematic, as wide as a
+finger of MSP, so the source reference stands between its copies instead of
+being interdigitated.
+
 `signoff run signoff/sespa_core.toml` checks the drawn core against
 `spice/sespa_core.spice` with the netlists of its four leaves
-(`build/netlist/sespa_core.spice`), which holds no wire estimate. The planted
-layout fault `tests/faults/input_dummy_drain.patch` must fail its LVS.
+(`build/netlist/sespa_core.spice`), which holds no wire estimate, and the bias
+generator against its own netlist. The core's dc gain row simulates both cells
+as extracted. The planted layout fault `tests/faults/input_dummy_drain.patch`
+must fail its LVS.
 
 | Figure | Value |
 |---|---|
@@ -160,6 +170,7 @@ layout fault `tests/faults/input_dummy_drain.patch` must fail its LVS.
 | LVS | match |
 | area (`sespa_core.area_um2`) | 18041 um² |
 | wiring capacitance (`sespa_core.wiring_fF`) | 2289 fF, of which 1034 fF lie between vdd and vss |
+| area of the bias generator (`sespa_bias.area_um2`) | 2438 um² |
 
 ![sespa_core layout](doc/layout.png)
 
