@@ -126,9 +126,11 @@ def crossings_report(results, corners):
         "Crossings",
         "=========",
         "",
-        "Each block's shortest bench was run once on the schematic with ``signoff sim`` at "
-        "the crossings of the specification's ranges that the locked corners do not hold. "
-        "The corners are those of bench/crossings.toml: " + ", ".join(corners) + ".",
+        "Each block's shortest bench was run once with ``signoff sim`` at the crossings of "
+        "the specification's ranges that the locked corners do not hold, on the netlists of "
+        "the sign-off configuration: the drawn core extracted, the other blocks and the "
+        "benches built of the leaf cells as schematics. The corners are those of "
+        "bench/crossings.toml: " + ", ".join(corners) + ".",
         "",
     ]
     rows = []
@@ -140,7 +142,7 @@ def crossings_report(results, corners):
         values = ", ".join(f"{name} {value:.4g}" for name, value in figures.items()
                            if not name.startswith("op_"))
         rows.append((bench, corner, values or "none", "; ".join(
-            f"{row} {verdict}" for row, verdict in verdicts.items()) or "no locked row"))
+            f"{row} {verdict.split(':')[0]}" for row, verdict in verdicts.items()) or "no row"))
     lines += table(["Bench", "Corner", "Figures", "Rows"], rows)
     return "\n".join(lines) + "\n"
 
@@ -152,9 +154,10 @@ def mismatch_report(results, directions, samples):
         "Mismatch",
         "========",
         "",
-        f"Each bench was run on the schematic with ``signoff sim`` over {samples} "
-        "fixed-seed mismatch samples at tt. The worst sample is the one farthest toward "
-        "the bound of the locked row that judges the figure.",
+        f"Each bench was run with ``signoff sim`` over {samples} fixed-seed mismatch samples "
+        "at tt, on the netlists of the sign-off configuration (the drawn core extracted). "
+        "The worst sample is the one farthest toward the bound of the row that judges the "
+        "figure.",
         "",
     ]
     rows = []
