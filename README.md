@@ -15,42 +15,77 @@ The block diagram is drawn by `tools/plot_block_diagram.py`.
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/sespa.toml`, run whole on
-this revision at the four corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and
-85 C; ff at 1.89 V and 85 C), with 30 mismatch samples at tt for the offset row.
-Every figure comes from the schematic: the core is not drawn yet, so no figure
-is from an extracted layout, and the model rows have no model yet. The run
-ended in SIGNOFF OPEN, with the planted fault caught.
+The tables come from `signoff run` on both configurations, run whole on this
+revision outside CI (CI repeats the same runs on every landing). The amplifier's
+rows are those of `signoff/sespa.toml` at the five locked corners (tt; ss at
+1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and 85 C; ss at 1.71 V
+and 85 C with resistors and capacitors low), with 30 mismatch samples at tt for
+the offset row. In that configuration the core (OTA, both boosters and CMFB) is
+its extracted layout, with capacitance only, in every bench but two: the
+booster rows and the project's headroom row run on the leaf schematics, because
+the booster loops can only be broken inside the core, and carry the core's
+extracted wiring between the nets of its own level. The bias generator, the
+gain network and the switch phases are schematics with estimated wire loads,
+which is why signoff calls every row "met on the schematic". The run ended in
+SIGNOFF OPEN: every binding row is met at every corner, the planted booster
+fault is caught, and the two model rows stand in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Status |
+The settle row is the step after the reset in phi1, from a -0.8 V sample held
+on the ADC load to a +0.8 V sample, timed from the 50 % point of phi2 at the
+pin.
+
+| Row | Limit | Worst | Unit | Where | View |
 |---|---|---|---|---|---|
-| settle, x4, 80 ns | at most 0.8 | 0.0029 | mV | ff_hot | met on the schematic |
-| settle_45ns (stretch) | at most 0.8 | 0.147 | mV | ss_hot | met on the schematic |
-| dc_gain, output within ±0.8 V | at least 74 | 75.3 | dB | ss_hot | met on the schematic |
-| phase_margin_x1 | at least 55 | 86.2 | deg | ff_hot | met on the schematic |
-| offset_sigma, x4, 30 samples | at most 2.5 | 2.04 | mV | tt | met on the schematic |
-| noise, OTA input at 1 MHz | at most 10 | 9.33 | nV/rtHz | ff_hot | met on the schematic |
-| sampled_noise (stretch, estimate from .noise) | no limit | 145.6 | uV | ff_hot | measured on the schematic |
-| power, tt, x4, 5 MS/s | at most 4.6 | 2.35 | mW | tt | met on the schematic |
-| function, short staircase | at most 4 | 0.36 | mV | ff_hot | met on the schematic |
-| function_typical, pixel staircase | at most 4 | 0.25 | mV | tt | met on the schematic |
-| startup | at most 4 | 0.33 | mV | ff_hot | met on the schematic |
-| cmfb_stability | at least 45 | 101.5 | deg | ss_cold | met on the schematic |
-| booster_stability | at least 45 | 62.1 | deg | ss_cold | met on the schematic |
-| booster_above_bandwidth | at least 1 | 1.66 |  | ff_hot | met on the schematic |
-| booster_below_folding_pole | at least 1 | 7.67 |  | ss_cold | met on the schematic |
+| settle, x4, 80 ns | at most 0.8 | 0.0032 | mV | ss_cold | extracted core |
+| settle_45ns (stretch) | at most 0.8 | 0.246 | mV | ss_hot | extracted core |
+| dc_gain, output within ±0.8 V at the CMFB's common mode | at least 74 | 83.8 | dB | ss_hot | extracted core |
+| phase_margin_x1 | at least 55 | 84.7 | deg | ff_hot | extracted core |
+| offset_sigma, x4, 30 samples | at most 2.5 | 1.93 | mV | tt | extracted core |
+| noise, OTA input at 1 MHz | at most 10 | 9.36 | nV/rtHz | ss_hot_rclow | extracted core |
+| sampled_noise (stretch, estimate from .noise) | no limit | 121.2 | uV | ss_hot_rclow | extracted core |
+| power, tt, x4, 5 MS/s | at most 4.6 | 2.75 | mW | tt | extracted core |
+| function, short staircase | at most 4 | 0.22 | mV | ff_hot | extracted core |
+| function_typical, pixel staircase | at most 4 | 0.19 | mV | tt | extracted core |
+| startup | at most 4 | 0.59 | mV | ss_hot_rclow | extracted core |
+| cmfb_stability | at least 45 | 104.6 | deg | ss_cold | extracted core |
+| booster_stability | at least 45 | 59.5 | deg | ss_hot | leaf schematics with extracted wiring |
+| booster_above_bandwidth | at least 1 | 1.28 |  | ss_hot_rclow | leaf schematics with extracted wiring |
+| booster_below_folding_pole | at least 1 | 7.0 |  | ss_cold | leaf schematics with extracted wiring |
+| cm_error (project row) | within ±20 | -10.5 | mV | ss_cold | extracted core |
+| headroom (project row) | at least 50 | 50.9 | mV | ss_cold | leaf schematics |
 | settle_model | at most 0.8 |  | mV |  | not measured, no model yet |
 | model_agreement | at most 0.3 |  | mV |  | not measured, no model yet |
 | sfdr (stretch) | at least 70 |  | dB |  | not measured, no model yet |
 
+The two project rows come from the first-cut review. cm_error is the output
+common mode from vcm where phi2 falls, after ten periods that bring the CMFB to
+its periodic steady state. headroom is the least Vds minus Vdsat of every
+OTA, booster and bias device at -0.8 V, 0 V and +0.8 V of differential output,
+at the common mode that the CMFB sets; `bench/headroom.sp` prints the whole
+table. The sampled noise of one x4 sample splits into the kT/C of Cs, the
+OTA's noise in the amplifying phase and the reset noise, each printed by
+`noise`.
+
+`signoff run signoff/sespa_core.toml` judges the drawn core and its bias
+generator alone. It ended in SIGNOFF PASS.
+
+| Row or check | Limit | Worst | Where | View |
+|---|---|---|---|---|
+| DRC, KLayout and Magic | no error | none | both cells | layout |
+| LVS | match | match | both cells | layout |
+| dc_gain of the core alone, output at -0.8 V, 0 V and +0.8 V | at least 74 dB | 84.2 dB | ss_hot | extracted core and bias |
+| layout fault `input_dummy_drain` | must fail LVS | caught | | layout |
+
+Outside CI, `make crossings` runs each block's shortest bench at the
+specification's crossings that the locked corners leave out and writes
+`doc/crossings.rst`, and `make mismatch` runs settle, dcgain and startup over
+30 samples at tt and writes `doc/mismatch.rst`. Both files name their runs.
 What is not built or not met stands in `signoff/pending`, which CI prints: the
-benches of the amplifier on the extracted core, the bench of the core's own dc
-gain, the real-number model and its two rows, the datasheet, two of the four
-planted faults (the two in place fail booster_above_bandwidth and the core's
-LVS), the fault asked for by design review R6, and the runs at the
-specification's crossings. `doc/design_review.rst` keeps
-the design review with the test that covers each finding, and
-`doc/design_notes.rst` the failures met on the way.
+real-number model and its two rows, the datasheet, three of the planted faults
+(the model's, the folding pole's and the switch drivers'), the wired leaf
+schematics, and one tool row. `doc/design_review.rst` keeps the design review
+with the test that covers each finding, and `doc/design_notes.rst` the
+failures met on the way.
 
 ## Set-up
 
@@ -58,26 +93,30 @@ Two commands do all the set-up on a machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the schematics' netlists and runs the typical pixel staircase and x4 step of the whole amplifier, then plots them in `doc/staircase.png` and `doc/settling.png` |
-| `make test` | runs the project's own tests (`pytest`) and then `signoff run` on every configuration in `signoff/` |
+| `make` | builds the schematics' netlists and the layout, runs the typical pixel staircase and x4 step of the whole amplifier, then plots them in `doc/staircase.png` and `doc/settling.png` |
+| `make test` | runs the project's own tests (`pytest`), extracts the drawn core for the wiring of the leaf-schematic benches, and runs `signoff run` on every configuration in `signoff/` |
+
+Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN
+means that all that failed stands in `signoff/pending`.
 
 CI runs `.ci/run`, which installs what it needs, regenerates the schematics and
-checks that they match their sources, builds the netlists and calls
-`make test`. The whole CI run takes about 5 minutes of wall time on 8 cores.
-Its longest bench is `dcgain`, which took from 75 s at tt to 197 s at ss_hot in
-the run of the results table.
+checks that they match their sources, builds the netlists and the layout and
+calls `make test`. CI_WALL_TIME Its longest bench is `dcgain`, whose
+searches on the extracted core took from 9 min at tt to 17 min at ss_hot in the
+run of the results table, which shared the machine with other runs, and that
+whole run of `signoff/sespa.toml` took 18.5 min.
 
 ![typical pixel staircase](doc/staircase.png)
 
 The staircase plot is drawn by `tools/plot_staircase.py` from the `pixel`
-bench at tt on the schematic. The
+bench at tt, with the core extracted. The
 output samples of both ranges lie on gain times the sampled input, and the
 150 % overrange sample is marked apart.
 
 ![x4 settling at typical](doc/settling.png)
 
 The settling plot is drawn by `tools/plot_settling.py` from the `settle` bench
-at tt on the schematic: the
+at tt, with the core extracted: the
 distance of the differential output from its final value after the
 -0.8 V to +0.8 V step, against the 0.8 mV limit (dashed) and the 80 ns instant
 (dotted). The slow tail below about 3 uV, from 55 ns on, is the pole-zero
@@ -92,7 +131,7 @@ doublet of the gain boosting.
 | xschem | netlists of the leaf cells, with the kit's symbols |
 | SKY130 (sky130A under `$PDK_ROOT`) | devices and models |
 | Python 3 with numpy, matplotlib and pytest | measurement, plots and tests (`requirements.txt`) |
-| Magic, with the kit's sky130A technology | draws the core from `layout/sespa_core.tcl` |
+| Magic, with the kit's sky130A technology | draws the core and the bias generator from `layout/sespa_core.tcl`; signoff also runs it, KLayout and netgen for DRC, LVS and extraction |
 | Python with the KLayout module (`$PYTHON_EXE`) | the layout plot |
 
 ## Layout of the repository
@@ -103,9 +142,10 @@ doublet of the gain boosting.
 | `design/*.sch` | xschem schematics generated from them by `design/schgen.py` |
 | `spice/` | hand-written upper levels, `sespa_core` and `sespa` |
 | `layout/` | the Magic script that draws `sespa_core` and `sespa_bias` |
-| `bench/` | ngspice testbenches, one per figure source, and their shared parts in `bench/parts/` |
-| `tools/` | the waveform measurement used by the transient benches, and the plot scripts |
-| `tests/` | tests of the measurement and of the switches and phases, with their decks in `tests/cases/` |
+| `bench/` | ngspice testbenches, one per figure source, their shared parts in `bench/parts/` (with `sespa_core_wires.spice`, generated from the extraction by `tools/core_wires.py`), and `crossings.toml`, the crossing corners of `make crossings` |
+| `tools/` | the measurements of the benches, the wiring and sweep report tools, and the plot scripts |
+| `tests/` | tests of the measurements, the assemblies and the switches and phases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | design review, design notes, the generated crossing and mismatch reports, and the plots |
 | `signoff/` | the sign-off configurations (`sespa.toml` for the amplifier, `sespa_core.toml` for the drawn core), the locked limits and the pending list |
 
 ## Blocks
@@ -168,9 +208,15 @@ must fail its LVS.
 |---|---|
 | DRC (KLayout and Magic) | no error |
 | LVS | match |
-| area (`sespa_core.area_um2`) | 18041 um² |
-| wiring capacitance (`sespa_core.wiring_fF`) | 2289 fF, of which 1034 fF lie between vdd and vss |
+| area of the core (`sespa_core.area_um2`) | 35461 um² |
+| wiring capacitance of the core (`sespa_core.wiring_fF`) | 3433 fF, of which 2034 fF lie between vdd and vss |
 | area of the bias generator (`sespa_bias.area_um2`) | 2438 um² |
+| wiring capacitance of the bias generator (`sespa_bias.wiring_fF`) | 381 fF |
+
+The figures are those of the `signoff run signoff/sespa_core.toml` of the
+results table. Every ring spans the width of the widest row, the sinks at
+L = 3 um, so the narrower rows leave empty space inside their rings, which
+makes up much of the core's area.
 
 ![sespa_core layout](doc/layout.png)
 
