@@ -294,3 +294,52 @@ extracted core, but judged the row on the schematic, because the bench
 biases the core with ``sespa_bias`` and that cell had no layout. The bias
 generator is drawn as its own cell by the same script, so the row is judged
 on extracted netlists only.
+
+PMOS cascode headroom at the crossing ff_hot_lowv
+-------------------------------------------------
+
+At the crossing ff_hot_lowv (ff, 85 C, 1.71 V, passives low) ``make
+crossings`` found the headroom row at 22.4 mV on the PMOS cascodes at the
+output extremes, while the sources kept 102 mV. With vcasp one lvt diode
+under vdd, the source Vsd is the difference of two lvt gate voltages at
+different densities. That difference grew by about 50 mV from ss_cold to
+ff_hot, while the Vdsat of the standard sources moved by 40 mV, mostly with
+temperature. The sources could not give up the difference, because they hold
+only 51 mV at ss_cold. Every locked row is still met at that crossing.
+
+Three trims of a vcasp diode hung from a flipped follower on vpsrc were
+tried, so that the diode sits about one source Vdsat under vdd and follows
+it. The follower is a standard PMOS at L = 1 um in weak inversion, and its
+feeder is held by the follower's drain, so no device runs in triode. A smaller
+source Vsd also lowers the source current a little and with it the output
+common mode, which costs the NMOS cascodes at ss_hot their last millivolts, so
+the width of the diode trades ss_hot against ff_hot_lowv. The least margin of
+the headroom row, by the diode's width:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode width
+     - ss_cold
+     - ss_hot
+     - ff_hot_lowv
+   * - 30 um
+     - 49.6 mV (sources)
+     - 48.0 mV (NMOS cascodes)
+     - 48.8 mV (ncas booster M14, M15)
+   * - 24 um
+     - 59.1 mV (sources)
+     - 49.7 mV (NMOS cascodes)
+     - 37.9 mV (PMOS cascodes)
+   * - 22 um
+     - 62.9 mV (sources)
+     - 50.4 mV (NMOS cascodes)
+     - 32.2 mV (PMOS cascodes)
+
+None reaches 50 mV at the crossing with the locked corners held, and the
+crossing is also short on the NMOS side, where the common-mode sense sinks M14
+and M15 of ``sespa_boost_ncas`` read 48.6 mV. Their drains follow vcasn,
+which cannot rise without taking the NMOS cascodes under 50 mV at ss_hot, so
+the mend needs a change in the core as well. The follower was not taken into
+this revision, which keeps the lvt diode from vdd, and the crossing stands in
+``signoff/pending`` with its figure.
