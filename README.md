@@ -78,12 +78,16 @@ generator alone. It ended in SIGNOFF PASS.
 
 Outside CI, `make crossings` runs each block's shortest bench at the
 specification's crossings that the locked corners leave out and writes
-`doc/crossings.rst`, and `make mismatch` runs settle, dcgain and startup over
-30 samples at tt and writes `doc/mismatch.rst`. Both files name their runs.
-What is not built or not met stands in `signoff/pending`, which CI prints: the
-real-number model and its two rows, the datasheet, three of the planted faults
-(the model's, the folding pole's and the switch drivers'), the wired leaf
-schematics, and one tool row. `doc/design_review.rst` keeps the design review
+`doc/crossings.rst`. At ff_hot_lowv (ff, 85 C, 1.71 V, passives low) every
+locked row is met, but the PMOS cascodes keep only 22.4 mV of the project's
+50 mV headroom. `make mismatch` runs settle, dcgain and startup over 30 samples
+at tt and writes `doc/mismatch.rst`. It has not completed on this revision,
+because the dcgain search finds no operating point for some samples and each
+sample takes 9 to over 25 minutes on the extracted core. What is not built or
+not met stands in `signoff/pending`, which CI prints: the real-number model and
+its two rows, the datasheet, three of the planted faults (the model's, the
+folding pole's and the switch drivers'), the wired leaf schematics, the
+headroom at the crossing, the mismatch runs, and one tool row. `doc/design_review.rst` keeps the design review
 with the test that covers each finding, and `doc/design_notes.rst` the
 failures met on the way.
 
