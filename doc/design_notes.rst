@@ -305,7 +305,7 @@ under vdd, the source Vsd is the difference of two lvt gate voltages at
 different densities. That difference grew by about 50 mV from ss_cold to
 ff_hot, while the Vdsat of the standard sources moved by 40 mV, mostly with
 temperature. The sources could not give up the difference, because they hold
-only 51 mV at ss_cold. Every locked row is still met at that crossing.
+only 51 mV at ss_cold. The locked rows of the benches run there are met.
 
 Three trims of a vcasp diode hung from a flipped follower on vpsrc were
 tried, so that the diode sits about one source Vdsat under vdd and follows

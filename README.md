@@ -79,7 +79,7 @@ generator alone. It ended in SIGNOFF PASS.
 Outside CI, `make crossings` runs each block's shortest bench at the
 specification's crossings that the locked corners leave out and writes
 `doc/crossings.rst`. At ff_hot_lowv (ff, 85 C, 1.71 V, passives low) every
-locked row is met, but the PMOS cascodes keep only 22.4 mV of the project's
+locked row of the benches run there is met, but the PMOS cascodes keep only 22.4 mV of the project's
 50 mV headroom. `make mismatch` runs settle, dcgain and startup over 30 samples
 at tt and writes `doc/mismatch.rst`. It has not completed on this revision,
 because the dcgain search finds no operating point for some samples and each
