@@ -15,8 +15,9 @@ The block diagram is drawn by `tools/plot_block_diagram.py`.
 
 ## Results
 
-The tables come from `signoff run` on both configurations, run whole on this
-revision outside CI (CI repeats the same runs on every landing). The amplifier's
+The tables come from `signoff run` on both configurations, run whole on the
+sources of this revision, and the CI run of the same sources in a fresh clone
+gave the same figures in `spec/values.csv`. The amplifier's
 rows are those of `signoff/sespa.toml` at the five locked corners (tt; ss at
 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and 85 C; ss at 1.71 V
 and 85 C with resistors and capacitors low), with 30 mismatch samples at tt for
@@ -26,8 +27,8 @@ booster rows and the project's headroom row run on the leaf schematics, because
 the booster loops can only be broken inside the core, and carry the core's
 extracted wiring between the nets of its own level. The bias generator, the
 gain network and the switch phases are schematics with estimated wire loads,
-which is why signoff calls every row "met on the schematic". The run ended in
-SIGNOFF OPEN: every binding row is met at every corner, the planted booster
+which is why signoff calls every row "met on the schematic". The CI run ended
+in SIGNOFF OPEN: every binding row is met at every corner, the planted booster
 fault is caught, and the two model rows stand in `signoff/pending`.
 
 The settle row is the step after the reset in phi1, from a -0.8 V sample held
@@ -67,7 +68,7 @@ OTA's noise in the amplifying phase and the reset noise, each printed by
 `noise`.
 
 `signoff run signoff/sespa_core.toml` judges the drawn core and its bias
-generator alone. It ended in SIGNOFF PASS.
+generator alone. It ended in SIGNOFF PASS, outside CI and in CI.
 
 | Row or check | Limit | Worst | Where | View |
 |---|---|---|---|---|
