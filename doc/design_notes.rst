@@ -343,3 +343,17 @@ which cannot rise without taking the NMOS cascodes under 50 mV at ss_hot, so
 the mend needs a change in the core as well. The follower was not taken into
 this revision, which keeps the lvt diode from vdd, and the crossing stands in
 ``signoff/pending`` with its figure.
+
+dcgain search under mismatch
+----------------------------
+
+``make mismatch`` runs dcgain over 30 samples at tt. On the extracted core the
+operating-point search found no root for samples 1, 3 and 10 of the first 14:
+the differential output error had one sign at both ends of the ±20 mV
+bracket of input offset, while the same samples meet the offset row in the
+clocked amplifier. A search that falls back to the last offset and lets the
+common mode settle first, instead of stopping, balanced the CMFB but still
+found no bracket for sample 1, so it was not kept. Each sample also takes 9 to
+over 25 minutes, because every operating point of the extracted core starts
+again from gmin stepping. The cause is not found yet, and the mismatch runs
+stand in ``signoff/pending``.
