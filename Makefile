@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .DELETE_ON_ERROR:
 .PHONY: all requirements schematics check-schematics netlists test staircase settling layout layout-plot extract wires wires-update crossings mismatch
 
-all: requirements netlists staircase settling layout
+all: requirements netlists layout staircase settling
 
 # pip refuses a system python marked externally managed unless told to
 requirements: build/requirements.stamp
@@ -63,11 +63,11 @@ test: requirements netlists layout wires
 	done; \
 	exit $$status
 
-staircase: netlists
+staircase: netlists layout
 	signoff sim signoff/sespa.toml pixel --corner tt
 	python3 tools/plot_staircase.py
 
-settling: netlists
+settling: netlists layout
 	signoff sim signoff/sespa.toml settle --corner tt
 	python3 tools/plot_settling.py
 
