@@ -350,16 +350,16 @@ dcgain search under mismatch
 ``make mismatch`` runs dcgain over 30 samples at tt. On the extracted core the
 operating-point search found no root for samples 1, 3 and 10 of the first 14,
 while the same samples meet the offset row in the clocked amplifier. For
-sample 1 the first pass found the input offset
-(-1.25 mV) and the common-mode search then moved vcmctl from 0.83 V to
-0.75 V, which moved the differential root out of the ±20 uV bracket of the
-next pass, so mismatch couples the common mode into the differential output
-strongly in this open-loop state. The next bracket of ±2 mV held the root, but
+sample 1 the first pass found the input offset (-1.25 mV), and the
+common-mode search then moved vcmctl from 0.83 V to 0.75 V. That moved the
+differential root out of the ±20 uV bracket of the next pass, so mismatch
+couples the common mode strongly into the differential output in this
+open-loop state. The fallback bracket of ±20 mV about zero held the root, but
 the output is railed on both sides of a root region only tens of microvolts
 wide, and the 20 Illinois steps did not reach the 0.3 mV output tolerance.
-Brackets widened tenfold at a time did not change that, and neither did a
-search that lets the common mode settle first, so neither was kept. The
-search needs more steps or a bisection phase before the secant steps. Each
-sample also takes 9 to over 25 minutes, because every operating point of the
-extracted core starts again from gmin stepping. The mismatch runs stand in
-``signoff/pending``.
+Brackets widened tenfold at a time (±2 mV held the root) failed the same
+way, and so did a search that lets the common mode settle first, so neither
+was kept. The search needs more steps or a bisection phase before the secant
+steps. Each sample also takes 9 to over 25 minutes, because every operating
+point of the extracted core starts again from gmin stepping. The mismatch
+runs stand in ``signoff/pending``.
