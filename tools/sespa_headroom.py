@@ -2,12 +2,11 @@
 """Vds minus Vdsat of every OTA, booster and bias device, from the headroom bench."""
 
 import argparse
-import math
 import os
 import re
 import sys
 
-from sespa_table import in_run_folder
+from sespa_table import in_run_folder, read_table
 
 LEVELS = [-0.8, 0.0, 0.8]
 HEADER = ["level", "device", "id", "vds", "vdsat"]
@@ -27,29 +26,13 @@ class HeadroomError(Exception):
 
 def read_headroom(path):
     """{device: {level: (id, vds, vdsat)}} with every device at every level."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as failure:
-        raise HeadroomError(f"cannot read {path}: {failure.strerror}") from None
-    if not lines or lines[0].split() != HEADER:
-        raise HeadroomError(f"{path}: the first line must be '{' '.join(HEADER)}'")
-
     table = {}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise HeadroomError(f"{path}:{number}: expected {len(HEADER)} fields")
-        try:
-            level, current, vds, vdsat = (float(fields[index]) for index in (0, 2, 3, 4))
-        except ValueError:
-            raise HeadroomError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in (level, current, vds, vdsat)):
-            raise HeadroomError(f"{path}:{number}: expected finite numbers")
+    rows = read_table(path, HEADER, HeadroomError, text={1})
+    for number, (level, device, current, vds, vdsat) in enumerate(rows, 2):
         key = next((known for known in LEVELS if abs(level - known) < 1e-9), None)
         if key is None:
             raise HeadroomError(f"{path}:{number}: {level} V is not one of the output levels")
-        device = fields[1].lower()
+        device = device.lower()
         if key in table.setdefault(device, {}):
             raise HeadroomError(f"{path}:{number}: {device} repeated at {key:+.1f} V")
         table[device][key] = (current, vds, vdsat)

@@ -4,8 +4,11 @@ import math
 import os
 
 
-def read_table(path, header, error):
-    """Rows of finite floats under the given header; raise error otherwise."""
+def read_table(path, header, error, text=()):
+    """Rows of finite floats under the given header; raise error otherwise.
+
+    Columns whose index is in text are kept as words.
+    """
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -16,12 +19,17 @@ def read_table(path, header, error):
 
     rows = []
     for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise error(f"{path}:{number}: expected {len(header)} fields")
         try:
-            values = [float(field) for field in line.split()]
+            values = [field if index in text else float(field)
+                      for index, field in enumerate(fields)]
         except ValueError:
             raise error(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
-            raise error(f"{path}:{number}: expected {len(header)} finite numbers")
+        if not all(math.isfinite(value) for index, value in enumerate(values)
+                   if index not in text):
+            raise error(f"{path}:{number}: expected finite numbers")
         rows.append(values)
     return rows
 
