@@ -107,9 +107,8 @@ means that all that failed stands in `signoff/pending`.
 CI runs `.ci/run`, which installs what it needs, regenerates the schematics and
 checks that they match their sources, builds the netlists and the layout and
 calls `make test`. On the sources of this revision the whole CI run took
-1060 s of wall time on 8 cores in a fresh clone, while another sweep shared
-the machine, and ended with SIGNOFF OPEN for the amplifier and SIGNOFF PASS for
-the core. Its longest bench is `dcgain`, whose searches on the extracted core
+934 s of wall time on 8 cores in a fresh clone, and ended with SIGNOFF OPEN for
+the amplifier and SIGNOFF PASS for the core. Its longest bench is `dcgain`, whose searches on the extracted core
 took from 9 min at tt to 17 min at ss_hot in the run of the results table,
 which also shared the machine, and that whole run of `signoff/sespa.toml` took
 18.5 min.
