@@ -15,19 +15,31 @@ rp1b p1b_drive p1b 100
 rp2 p2_drive p2 100
 rp2b p2b_drive p2b 100
 
-* inputs at the reset level, set once the bias is solved
-vinput input_src 0 0.9
-rinput input_src input 100
-
 * adc sampling capacitors, 1.5 pF per side
 xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
-* the cmfb output has no dc path in this phase
-rcmfb vcmfb vcmfb_src 100g
-vcmfbsrc vcmfb_src 0 0.75
+* DC servos, as in the assembly benches (bench/parts/ac_setup.spice): the
+* inputs sit at the reset level plus and minus half the correction that
+* brings the differential output to vlevel, and the cmfb output, which has no
+* dc path in this phase, holds the balance of the switched-capacitor cmfb.
+* Each is filtered by 1 TOhm and 1 mF (1e9 s), so it does nothing at 100 Hz.
+vlevel level 0 0
+vinput input_level 0 0.9
+bdiff diff_servo 0 v = 0.05*tanh(2000*(v(voutp) - v(voutn) - v(level)))
+rdiff diff_servo diff_slow 1t
+cdiff diff_slow 0 1m
+binputp inputp_drive 0 v = v(input_level) - v(diff_slow)/2
+binputn inputn_drive 0 v = v(input_level) + v(diff_slow)/2
+rinputp inputp_drive inputp 100
+rinputn inputn_drive inputn 100
+bcm cm_servo 0 v = 0.3*tanh(((v(voutp) + v(voutn))/2 - v(vcm))/0.3)
+rcm cm_servo cm_slow 1t
+ccm cm_slow 0 1m
+bcmfb vcmfb_drive 0 v = v(xdut.vnsnk) + v(cm_slow)
+lcmfb vcmfb_drive vcmfb 1g
 
-xdut input voutp voutn vcm ibias vcmfb p1 p1b p2 p2b vdd 0 sespa_core_held
+xdut inputp inputn voutp voutn vcm ibias vcmfb p1 p1b p2 p2b vdd 0 sespa_core_held
 
 .control
 set num_threads=1
@@ -35,15 +47,10 @@ op
 let level = v(xdut.vcmi)
 set reset_level = "$&level"
 alter vinput dc = $reset_level
-set input_offset_p = 0
-set input_offset_n = 0
-set input_x = 0
-set input_span = 2e-3
-set cm_x = 0
 echo "level reached common balance gain_db" > levels.txt
 
 foreach level 0 -0.8 0.8
-  .include bench/parts/op_search.spice
+  .include bench/parts/op_level.spice
   if $settled = 1
     let reached = v(voutp) - v(voutn)
     let common = (v(voutp) + v(voutn))/2 - v(vcm)
@@ -63,7 +70,7 @@ foreach level 0 -0.8 0.8
     echo "level $level V: reached $reached_value V, common-mode error $common_value V, gain $&gain_db dB"
     echo "$level $reached_value $common_value $balance_value $&gain_db" >> levels.txt
   else
-    echo "search failed at level $level V: output error $f V, cmfb balance $cm_f V"
+    echo "level not held at $level V: output error $f V, cmfb balance $cm_f V"
   end
 end
 .endc

@@ -15,9 +15,9 @@ echo "level device id vds vdsat" > headroom.txt
 
 * mid-scale last, for the noise shares
 foreach level -0.8 0.8 0
-  .include bench/parts/op_search.spice
+  .include bench/parts/op_level.spice
   if $settled = 0
-    echo "search failed at level $level V: output error $f V, cmfb balance $cm_f V"
+    echo "level not held at $level V: output error $f V, cmfb balance $cm_f V"
     break
   end
   let common = (v(voutp) + v(voutn))/2 - v(vcm)

@@ -92,3 +92,29 @@ def test_missing_limits_file_fails(tmp_path):
 def test_locked_config_names_exist():
     assert (sweep_report.ROOT / sweep_report.LOCKED_CONFIG).is_file()
     assert (sweep_report.ROOT / sweep_report.CROSSING_CONFIG).is_file()
+
+
+def test_spread_of_equal_samples_is_one_value():
+    text = "settle tt mismatch: error_mv=0.002..0.004(sigma 0.001), op_time=2.1968e-06\n"
+    _, spreads, _ = parse_sim(text, "settle", "tt")
+    assert spreads["op_time"] == pytest.approx((2.1968e-06, 2.1968e-06, 0.0))
+    assert spreads["error_mv"] == pytest.approx((0.002, 0.004, 0.001))
+
+
+def test_spread_with_a_missing_sample_is_no_figure():
+    text = "startup tt mismatch: error_mv=none, samples=6\n"
+    _, spreads, _ = parse_sim(text, "startup", "tt")
+    assert spreads["error_mv"] is None
+    report = mismatch_report([(("startup", "tt"), ({}, spreads, {}))], {}, 30)
+    assert "some sample printed no number" in report
+
+
+def test_failed_sample_runs_fail():
+    text = "dcgain tt mismatch: 3 of 30 runs failed: the post of bench dcgain exited with 1\n"
+    with pytest.raises(ReportError, match="3 of 30 runs failed"):
+        parse_sim(text, "dcgain", "tt")
+
+
+def test_garbled_single_value_fails():
+    with pytest.raises(ReportError, match="unread mismatch figure"):
+        parse_sim("settle tt mismatch: samples=6x\n", "settle", "tt")

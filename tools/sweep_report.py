@@ -26,6 +26,7 @@ FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<body>.*)$")
 SPREAD = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) mismatch: (?P<body>.*)$")
 ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<rest>.*)$")
 VALUE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
+FAILED_RUNS = re.compile(r"^\d+ of \d+ runs failed: ")
 RANGE = re.compile(r"^(?P<name>\w+)=(?P<low>\S+?)\.\.(?P<high>\S+?)\(sigma (?P<sigma>\S+)\)$")
 
 
@@ -54,13 +55,28 @@ def parse_sim(text, bench, corner):
     for line in text.splitlines():
         spread = SPREAD.match(line)
         if spread and (spread["bench"], spread["corner"]) == (bench, corner):
+            if FAILED_RUNS.match(spread["body"]):
+                raise ReportError(f"{bench} at {corner}: {spread['body']}")
             for field in split_figures(spread["body"]):
                 found = RANGE.match(field)
+                if found:
+                    where = f"{bench} at {corner}, {found['name']}"
+                    spreads[found["name"]] = tuple(number(found[key], where)
+                                                   for key in ("low", "high", "sigma"))
+                    continue
+                # one value for every sample, or none where some sample printed no number
+                found = VALUE.match(field)
                 if not found:
                     raise ReportError(f"{bench} at {corner}: unread mismatch figure '{field}'")
-                where = f"{bench} at {corner}, {found['name']}"
-                spreads[found["name"]] = tuple(number(found[key], where)
-                                               for key in ("low", "high", "sigma"))
+                if found["value"] == "none":
+                    spreads[found["name"]] = None
+                else:
+                    try:
+                        value = float(found["value"])
+                    except ValueError:
+                        raise ReportError(
+                            f"{bench} at {corner}: unread mismatch figure '{field}'") from None
+                    spreads[found["name"]] = (value, value, 0.0)
             continue
         figure = FIGURES.match(line)
         if figure and (figure["bench"], figure["corner"]) == (bench, corner):
@@ -102,7 +118,12 @@ def run_sim(config, bench, corner, samples=None):
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except FileNotFoundError:
         raise ReportError("signoff is not installed") from None
-    return done.stdout + done.stderr
+    text = done.stdout + done.stderr
+    # what signoff printed, kept beside the report's figures
+    log = ROOT / "build" / "sweep" / f"{bench}.{corner}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(" ".join(command) + "\n" + text)
+    return text
 
 
 def crossing_corners(config):
@@ -169,9 +190,14 @@ def mismatch_report(results, directions, samples):
         if not spreads:
             rows.append((bench, "no figure", "", "", "", "no mismatch spread printed"))
             continue
-        for name, (low, high, sigma) in spreads.items():
+        for name, spread in spreads.items():
             if name.startswith("op_"):
                 continue
+            if spread is None:
+                rows.append((f"{bench}.{name}", "no figure", "", "", "",
+                             "some sample printed no number"))
+                continue
+            low, high, sigma = spread
             direction = directions.get(f"{bench}.{name}")
             worst = {"max": high, "min": low}.get(direction, "")
             rows.append((f"{bench}.{name}", f"{low:.4g}", f"{high:.4g}", f"{sigma:.3g}",
@@ -224,7 +250,8 @@ def main(argv=None):
 
     Path(args.out).write_text(text)
     failed = [f"{bench} at {corner}" for (bench, corner), outcome in results
-              if isinstance(outcome, ReportError)]
+              if isinstance(outcome, ReportError)
+              or (args.kind == "mismatch" and (not outcome[1] or None in outcome[1].values()))]
     print(text)
     if failed:
         print(f"sweep_report: no figure from {', '.join(failed)}", file=sys.stderr)

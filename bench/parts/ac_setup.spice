@@ -10,42 +10,48 @@ rinp vinp_src vinp 100
 rinn vinn_src vinn 100
 xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 
-* The summing nodes and the cmfb output have no dc path in this phase, so
-* each gets its level through 100 GOhm. Small-signal figures are read at
-* 100 Hz and above, far over the corner of these resistors. At 85 C the
-* leakage of the off switches is stronger than these resistors, so the
-* searches set the dc value of the probes in series with the core inputs and
-* the ota's common-mode control instead.
-rsump sump sump_src 100g
-rsumn sumn sumn_src 100g
-rcmfb vcmfb vcmfb_src 100g
-vsump sump_src 0 0.9
-vsumn sumn_src 0 0.9
-vcmfbsrc vcmfb_src 0 0.75
+* DC servos. In the held phase the summing nodes and the cmfb output have no
+* dc path, so each takes its level from a servo through 1 GH, a dc short that
+* is over 6e11 Ohm at 100 Hz, the lowest frequency any bench reads. Each
+* servo is filtered by 1 TOhm and 1 mF (1e9 s), so it does nothing at 100 Hz
+* and above. The same pole from a 1 kF capacitor spoils the precision of the
+* ac solution: the cmfb loop gain then scatters by tens of degrees.
+*
+* Differential: the summing nodes sit at the reset level (vcmi, set by the
+* control block below) plus and minus half the correction that brings the
+* differential output to vlevel. Loop gain 100 times the ota's, so the output
+* error is the input offset over 100; tanh bounds the correction to +-50 mV,
+* so a first guess far off cannot pull the inputs to a rail.
+*
+* Common mode: the cmfb charges its refresh capacitors to vnsnk - vcm in
+* phi1 and shares them with the sense capacitors in phi2, so in steady state
+* vcmfb sits as far above vnsnk as the output common mode sits above vcm.
+* The servo holds that balance, bounded to +-0.3 V.
+vlevel level 0 0
+vsumlevel sum_level 0 0.9
+bdiff diff_servo 0 v = 0.05*tanh(2000*(v(voutp) - v(voutn) - v(level)))
+rdiff diff_servo diff_slow 1t
+cdiff diff_slow 0 1m
+bsump sump_drive 0 v = v(sum_level) + v(diff_slow)/2
+bsumn sumn_drive 0 v = v(sum_level) - v(diff_slow)/2
+lsump sump_drive sump 1g
+lsumn sumn_drive sumn 1g
+bcm cm_servo 0 v = 0.3*tanh(((v(voutp) + v(voutn))/2 - v(vcm))/0.3)
+rcm cm_servo cm_slow 1t
+ccm cm_slow 0 1m
+bcmfb vcmfb_drive 0 v = v(xdut.vnsnk) + v(cm_slow)
+lcmfb vcmfb_drive vcmfb 1g
 
 .control
 set num_threads=1
 
-* core inputs at the reset level, whatever the leakage does to the summing nodes
+* reset level from the bias, then the differential output at 0 V
 op
-let level = v(xdut.vcmi)
-set sum_level = "$&level"
-alter vsump dc = $sum_level
-alter vsumn dc = $sum_level
-op
-let offset = $sum_level - v(sumn)
-set input_offset_p = "$&offset"
-let offset = $sum_level - v(sump)
-set input_offset_n = "$&offset"
-alter @v.xdut.vdmp[dc] = $input_offset_p
-alter @v.xdut.vdmn[dc] = $input_offset_n
-
-* differential output at 0 V and the common mode that the cmfb sets
+let reset = v(xdut.vcmi)
+set sum_level = "$&reset"
+alter vsumlevel dc = $sum_level
 set level = 0
-set input_x = 0
-set input_span = 2e-3
-set cm_x = 0
-.include bench/parts/op_search.spice
+.include bench/parts/op_level.spice
 set op_found = $settled
 let common = (v(voutp) + v(voutn))/2 - v(vcm)
 let control = v(xdut.vcmctl)
@@ -53,9 +59,9 @@ let sink = v(xdut.vnsnk)
 let input_p = v(xdut.inp)
 let input_n = v(xdut.inn)
 if $op_found = 1
-  echo "operating point: output common mode $&common V from vcm, vcmctl $&control V, vnsnk $&sink V, probe offset $cm_x V"
+  echo "operating point: output common mode $&common V from vcm, vcmctl $&control V, vnsnk $&sink V"
 else
-  echo "operating point search failed: output error $f V, cmfb balance $cm_f V"
+  echo "operating point not held: output error $f V, cmfb balance $cm_f V"
 end
 echo "operating point: core inputs $&input_p V and $&input_n V (reset level $sum_level V)"
 .endc
