@@ -349,17 +349,64 @@ dcgain search under mismatch
 
 ``make mismatch`` runs dcgain over 30 samples at tt. On the extracted core the
 operating-point search found no root for samples 1, 3 and 10 of the first 14,
-while the same samples meet the offset row in the clocked amplifier. For
-sample 1 the first pass found the input offset (-1.25 mV), and the
-common-mode search then moved vcmctl from 0.83 V to 0.75 V. That moved the
-differential root out of the ±20 uV bracket of the next pass, so mismatch
-couples the common mode strongly into the differential output in this
-open-loop state. The fallback bracket of ±20 mV about zero held the root, but
-the output is railed on both sides of a root region only tens of microvolts
-wide, and the 20 Illinois steps did not reach the 0.3 mV output tolerance.
-Brackets widened tenfold at a time (±2 mV held the root) failed the same
-way, and so did a search that lets the common mode settle first, so neither
-was kept. The search needs more steps or a bisection phase before the secant
-steps. Each sample also takes 9 to over 25 minutes, because every operating
-point of the extracted core starts again from gmin stepping. The mismatch
-runs stand in ``signoff/pending``.
+while the same samples meet the offset row in the clocked amplifier. A trace
+of every step of sample 1 showed the cause. The first differential pass runs
+with the common-mode control still at its nominal level, which under mismatch
+leaves both outputs near 0.13 V, where the differential gain is small; it
+found a "root" there (input 0.33 mV). The common-mode search then moved vcmctl
+by 86 mV, the outputs came back into their range with the 0.33 mV input, and
+the differential output railed: from one common-mode step to the next it
+flipped between +1.5 V and -1.5 V, so the balance had no root in the bracket
+either. Alternating one-dimensional searches cannot hold a two-dimensional
+root whose differential direction has a gain of tens of thousands and which mismatch
+couples to the common mode. Brackets widened tenfold at a time, and a search
+that lets the common mode settle first, failed the same way. Each sample also
+took 9 to over 25 minutes, because every operating point of the extracted core
+starts again from gmin stepping.
+
+Fix: the searches and the 100 GOhm bias resistors are retired. Two DC servos
+close both loops in one DC solution (``bench/parts/ac_setup.spice``, and the
+same two in ``bench/core.sp``): the summing nodes sit at the reset level plus
+and minus half of 100 times the output error, bounded to +-50 mV by a tanh,
+and the CMFB output is held at vnsnk plus the output common-mode error, which
+is the balance of the switched-capacitor CMFB. Each reaches its node through
+1 GH, a DC short that is over 6e11 Ohm at 100 Hz, and is filtered by 1 TOhm
+and 1 mF, so it does nothing where the benches read. A first cut filtered
+by 1 MOhm and 1 kF scattered the CMFB loop gain by tens of
+degrees between 1 kHz and 30 MHz (phase margin 66.5 deg instead of 106.7 deg
+at tt), because the capacitor's admittance spoils the precision of the AC
+solution; 1 mF behind 1 TOhm gives the same pole and the old figures. A
+first cut without the tanh bounds, referred to the vcmi node itself, found a
+solution at +-0.8 V with the inputs pulled a volt away and vcmi at -1 V; with
+the bounds and a fixed reference set from the first DC solution, the inputs
+stay at the reset level. At tt the figures are unchanged within 0.06 dB and 0.1 deg
+(``signoff sim`` of dcgain, core, loop, cmfb, noise, boost and headroom at tt,
+before and after), and dcgain takes 47 s instead of 9 minutes.
+Mismatch runs: offset in startup, CMFB offset in the common mode
+----------------------------------------------------------------
+
+The first ``make mismatch`` after the servos wrote no report, because
+``tools/sweep_report.py`` did not read a figure that every sample printed
+alike (signoff prints ``samples=6`` for those, not a spread). It now reads
+that form and ``name=none``, which fails the report. The second run, on the
+sources of this revision (31.7 minutes on 8 cores), met every row's bound in dcgain
+(least 81.5 dB) and settle (0.0053 mV at 80 ns), with two figures outside
+a bound:
+
+- ``startup.error_mv`` reaches 17.8 mV in sample 10. It is the same in all
+  six samples of that run (17.74 to 17.82 mV), so it is not a start-up
+  failure: the offset bench gives that sample -4.45 mV of input-referred
+  offset, and four times that is 17.8 mV at the output. The error against
+  gain times the input holds the output offset, which the offset row judges
+  (sigma 1.93 mV over the same 30 samples). The startup row is locked without
+  mismatch samples; node_distance_mv, 20.1 to 25.3 mV, is at its nominal
+  22.5 mV (vcmfb) in every sample.
+- ``settle.cm_error_mv`` spreads from -32.9 mV (sample 22) to +11.1 mV,
+  sigma 9.5 mV, against -4.8 mV without mismatch; samples 22 and 15 lie
+  beyond the project's ±20 mV row, which is judged at the corners without
+  mismatch. The switched-capacitor CMFB sets the output common mode as far
+  from vcm as vcmctl sits from vnsnk, so the offset between the sinks and
+  their bias replica, over the gm of the steered share, appears one for one
+  in the common mode. Larger sink and steering devices, or a CMFB reference
+  taken from the sinks' own gate, would shrink it. Not mended in this
+  revision; it stands in ``signoff/pending`` with its figure.

@@ -74,8 +74,9 @@ so and the item stands in ``signoff/pending``.
      - medium
      - Each floating node gets its level through 100 GOhm from a bench
        source, bounded searches set the levels, and small-signal figures are
-       read at 100 Hz and above.
-     - ``bench/parts/ac_setup.spice`` prints the searched operating point of
+       read at 100 Hz and above. The searches and resistors were replaced by
+       DC servos (R22).
+     - ``bench/parts/ac_setup.spice`` prints the operating point of
        the DC and AC benches at every corner; ``bench/parts/cmfb_start.spice``
        searches the CMFB level that every transient starts from at its own
        corner and mismatch sample, and ``settle`` prints the same nodes at the
@@ -213,6 +214,19 @@ whose fix is not built yet says so, and its item stands in
      - Not built yet: the leaves are still typed out by ``design/schgen.py``.
        Wired schematics are to replace them. Listed in ``signoff/pending``.
      - LVS of the drawn core and every row unchanged, once they are drawn.
+   * - R22
+     - The operating-point searches of R7 (alternating Illinois searches of
+       the input offset and the CMFB level) find no root under mismatch, so
+       dcgain gives no figure for 3 of the first 14 samples at tt.
+     - medium
+     - Two DC servos replace the searches and the 100 GOhm resistors: the
+       summing nodes (the inputs, in the core bench) and the CMFB output take
+       their levels through 1 GH from bounded servos of the output level and
+       of the CMFB balance, filtered by 1 TOhm and 1 mF, so one DC solution
+       holds both and nothing changes at 100 Hz and above.
+     - ``make mismatch`` (dcgain over 30 samples at tt); every AC and DC
+       bench at every corner in ``signoff run``; the figures of dcgain,
+       core, loop, cmfb, noise, boost and headroom at tt before and after.
    * - R10 revised
      - signoff gives a configuration one view, so once the core's layout key
        is set the offset and noise benches also run on the extracted core.

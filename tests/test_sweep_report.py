@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 import sweep_report
-from sweep_report import ReportError, mismatch_report, parse_sim, worst_directions
+from sweep_report import ReportError, mismatch_report, parse_sim, row_bounds
 
 CASES = Path(__file__).resolve().parent / "cases" / "sweep"
 
@@ -58,8 +58,8 @@ def test_worst_follows_the_bound(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "a"\nfigure = "settle.error_mv"\nmax = 0.8\n'
                       '[[spec]]\nname = "b"\nfigure = "dcgain.min_db"\nmin = 74\n')
-    directions = worst_directions(limits)
-    assert directions == {"settle.error_mv": "max", "dcgain.min_db": "min"}
+    directions = row_bounds(limits)
+    assert directions == {"settle.error_mv": (None, 0.8), "dcgain.min_db": (74, None)}
 
     results = [(("settle", "tt"), ({}, {"error_mv": (0.3, 0.5, 0.1)}, {})),
                (("dcgain", "tt"), ({}, {"min_db": (76.0, 80.0, 1.0)}, {}))]
@@ -86,7 +86,7 @@ def test_failed_bench_is_recorded():
 
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(OSError):
-        worst_directions(tmp_path / "absent.toml")
+        row_bounds(tmp_path / "absent.toml")
 
 
 def test_locked_config_names_exist():
@@ -118,3 +118,39 @@ def test_failed_sample_runs_fail():
 def test_garbled_single_value_fails():
     with pytest.raises(ReportError, match="unread mismatch figure"):
         parse_sim("settle tt mismatch: samples=6x\n", "settle", "tt")
+
+
+def test_two_sided_bound_takes_the_nearer_end(tmp_path):
+    project = tmp_path / "project.toml"
+    project.write_text('[[spec]]\nname = "c"\nfigure = "settle.cm_error_mv"\nmin = -20\nmax = 20\n')
+    bounds = row_bounds(project)
+    assert bounds == {"settle.cm_error_mv": (-20, 20)}
+    for spread, worst, within in (((-32.9, 11.1, 9.5), "-32.9", "no"),
+                                  ((-11.1, 32.9, 9.5), "32.9", "no"),
+                                  ((-5.0, 3.0, 2.0), "-5", "yes")):
+        text = mismatch_report([(("settle", "tt"), ({}, {"cm_error_mv": spread}, {}))], bounds, 30)
+        line = next(line for line in text.splitlines() if line.startswith("settle.cm_error_mv"))
+        assert line.split()[4] == worst
+        assert line.split()[-1] == within
+    assert "offset of the CMFB" in text
+
+
+def test_tighter_of_two_rows_bounds_a_figure(tmp_path):
+    locked = tmp_path / "locked.toml"
+    locked.write_text('[[spec]]\nname = "a"\nfigure = "settle.error_mv"\nmax = 0.8\n')
+    project = tmp_path / "project.toml"
+    project.write_text('[[spec]]\nname = "b"\nfigure = "settle.error_mv"\nmax = 0.4\n')
+    assert row_bounds(locked, project) == {"settle.error_mv": (None, 0.4)}
+    assert row_bounds(project, locked) == {"settle.error_mv": (None, 0.4)}
+
+
+def test_kept_log_of_another_command_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep_report, "ROOT", tmp_path)
+    log = sweep_report.sim_log("settle", "tt")
+    log.parent.mkdir(parents=True)
+    log.write_text("signoff sim signoff/sespa.toml settle --corner tt\nsettle tt: error_mv=0.1\n")
+    with pytest.raises(ReportError, match="another command"):
+        sweep_report.kept_sim("signoff/sespa.toml", "settle", "tt", 30)
+    assert "error_mv=0.1" in sweep_report.kept_sim("signoff/sespa.toml", "settle", "tt")
+    with pytest.raises(ReportError, match="cannot read"):
+        sweep_report.kept_sim("signoff/sespa.toml", "startup", "tt")

@@ -39,7 +39,7 @@ pin.
 |---|---|---|---|---|---|
 | settle, x4, 80 ns | at most 0.8 | 0.0032 | mV | ss_cold | extracted core |
 | settle_45ns (stretch) | at most 0.8 | 0.246 | mV | ss_hot | extracted core |
-| dc_gain, output within ±0.8 V at the CMFB's common mode | at least 74 | 83.8 | dB | ss_hot | extracted core |
+| dc_gain, output within ±0.8 V at the CMFB's common mode | at least 74 | 83.7 | dB | ss_hot | extracted core |
 | phase_margin_x1 | at least 55 | 84.7 | deg | ff_hot | extracted core |
 | offset_sigma, x4, 30 samples | at most 2.5 | 1.93 | mV | tt | extracted core |
 | noise, OTA input at 1 MHz | at most 10 | 9.36 | nV/rtHz | ss_hot_rclow | extracted core |
@@ -48,7 +48,7 @@ pin.
 | function, short staircase | at most 4 | 0.22 | mV | ff_hot | extracted core |
 | function_typical, pixel staircase | at most 4 | 0.19 | mV | tt | extracted core |
 | startup | at most 4 | 0.59 | mV | ss_hot_rclow | extracted core |
-| cmfb_stability | at least 45 | 104.6 | deg | ss_cold | extracted core |
+| cmfb_stability | at least 45 | 104.8 | deg | ss_cold | extracted core |
 | booster_stability | at least 45 | 59.5 | deg | ss_hot | leaf schematics with extracted wiring |
 | booster_above_bandwidth | at least 1 | 1.28 |  | ss_hot_rclow | leaf schematics with extracted wiring |
 | booster_below_folding_pole | at least 1 | 7.0 |  | ss_cold | leaf schematics with extracted wiring |
@@ -80,15 +80,18 @@ generator alone. It ended in SIGNOFF PASS, outside CI and in CI.
 Outside CI, `make crossings` runs each block's shortest bench at the
 specification's crossings that the locked corners leave out and writes
 `doc/crossings.rst`. At ff_hot_lowv (ff, 85 C, 1.71 V, passives low) every
-locked row of the benches run there is met, but the PMOS cascodes keep only 22.4 mV of the project's
+locked row of the benches run there is met, but the PMOS cascodes keep only 22.3 mV of the project's
 50 mV headroom. `make mismatch` runs settle, dcgain and startup over 30 samples
-at tt and writes `doc/mismatch.rst`. It has not completed on this revision,
-because the dcgain search finds no operating point for some samples and each
-sample takes 9 to over 25 minutes on the extracted core. What is not built or
+at tt and writes `doc/mismatch.rst`; its run on the sources of this revision
+took 31.7 min on 8 cores. Every sample meets the settle and dc_gain limits
+(least dc_gain 81.5 dB, extracted core). startup's error reaches 17.8 mV in one
+sample because it holds four times that sample's input offset, which the offset
+row judges. The output common mode spreads from -32.9 mV to +11.1 mV, beyond
+the project's ±20 mV in two samples. What is not built or
 not met stands in `signoff/pending`, which CI prints: the real-number model and
 its two rows, the datasheet, three of the planted faults (the model's, the
 folding pole's and the switch drivers'), the wired leaf schematics, the
-headroom at the crossing, the mismatch runs, and one tool row. `doc/design_review.rst` keeps the design review
+headroom at the crossing, the common mode under mismatch, and one tool row. `doc/design_review.rst` keeps the design review
 with the test that covers each finding, and `doc/design_notes.rst` the
 failures met on the way.
 
@@ -108,10 +111,11 @@ CI runs `.ci/run`, which installs what it needs, regenerates the schematics and
 checks that they match their sources, builds the netlists and the layout and
 calls `make test`. On the sources of this revision the whole CI run took
 934 s of wall time on 8 cores in a fresh clone, and ended with SIGNOFF OPEN for
-the amplifier and SIGNOFF PASS for the core. Its longest bench is `dcgain`, whose searches on the extracted core
-took from 9 min at tt to 17 min at ss_hot in the run of the results table,
-which also shared the machine, and that whole run of `signoff/sespa.toml` took
-18.5 min.
+the amplifier and SIGNOFF PASS for the core. Outside CI, the whole run of
+`signoff/sespa.toml` that made the results table took 7.2 min and that of
+`signoff/sespa_core.toml` 35 s, run side by side; the held-phase benches take
+their operating point from DC servos in one DC solution each, so `dcgain`
+takes about a minute at a corner.
 
 ![typical pixel staircase](doc/staircase.png)
 
