@@ -17,12 +17,10 @@ foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 
   if $settled = 1
     let reached = v(voutp) - v(voutn)
     let common = (v(voutp) + v(voutn))/2 - v(vcm)
-    let balance = common - v(xdut.vcmctl) + v(xdut.vnsnk)
     let input = v(xdut.inp) - v(xdut.inn)
     set reached_value = "$&reached"
     set common_value = "$&common"
-    set balance_value = "$&balance"
-    echo "level $level V: reached $reached_value V with $&input V at the core inputs, common-mode error $common_value V, cmfb balance $balance_value V"
+    echo "level $level V: reached $reached_value V with $&input V at the core inputs, common-mode error $common_value V, cmfb balance $cm_f V"
 
     * incremental gain at 100 Hz
     alter @v.xdut.vdmp[acmag] = 0.5
@@ -33,7 +31,7 @@ foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 
     let gain = (v(voutp) - v(voutn))/(v(xdut.inp) - v(xdut.inn))
     let gain_db = db(gain)
     echo "level $level V: gain $&gain_db dB"
-    echo "$level $reached_value $common_value $balance_value $&gain_db" >> levels.txt
+    echo "$level $reached_value $common_value $cm_f $&gain_db" >> levels.txt
   else
     echo "level not held at $level V: output error $f V, cmfb balance $cm_f V"
   end

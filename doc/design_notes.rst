@@ -365,8 +365,8 @@ took 9 to over 25 minutes, because every operating point of the extracted core
 starts again from gmin stepping.
 
 Fix: the searches and the 100 GOhm bias resistors are retired. Two DC servos
-close both loops in one DC solution (``bench/parts/ac_setup.spice``, and the
-same two in ``bench/core.sp``): the summing nodes sit at the reset level plus
+close both loops in one DC solution (``bench/parts/dc_servo.spice``, used by
+``bench/parts/ac_setup.spice`` and by ``bench/core.sp``): the summing nodes sit at the reset level plus
 and minus half of 100 times the output error, bounded to +-50 mV by a tanh,
 and the CMFB output is held at vnsnk plus the output common-mode error, which
 is the balance of the switched-capacitor CMFB. Each reaches its node through
