@@ -388,8 +388,9 @@ Mismatch runs: offset in startup, CMFB offset in the common mode
 The first ``make mismatch`` after the servos wrote no report, because
 ``tools/sweep_report.py`` did not read a figure that every sample printed
 alike (signoff prints ``samples=6`` for those, not a spread). It now reads
-that form and ``name=none``, which fails the report. The second run, on the
-sources of this revision (31.7 minutes on 8 cores), met every row's bound in dcgain
+that form and ``name=none``, which fails the report. The second run (31.7
+minutes on 8 cores, before the servos were gathered into one subcircuit,
+which changed no figure), met every row's bound in dcgain
 (least 81.5 dB) and settle (0.0053 mV at 80 ns), with two figures outside
 a bound:
 

@@ -82,8 +82,9 @@ specification's crossings that the locked corners leave out and writes
 `doc/crossings.rst`. At ff_hot_lowv (ff, 85 C, 1.71 V, passives low) every
 locked row of the benches run there is met, but the PMOS cascodes keep only 22.3 mV of the project's
 50 mV headroom. `make mismatch` runs settle, dcgain and startup over 30 samples
-at tt and writes `doc/mismatch.rst`; its run on the sources of this revision
-took 31.7 min on 8 cores. Every sample meets the settle and dc_gain limits
+at tt and writes `doc/mismatch.rst`; its run took 31.7 min on 8 cores, on
+these sources before the DC servos were gathered into one subcircuit, which
+left every sign-off figure and the dcgain and core level files unchanged. Every sample meets the settle and dc_gain limits
 (least dc_gain 81.5 dB, extracted core). startup's error reaches 17.8 mV in one
 sample because it holds four times that sample's input offset, which the offset
 row judges. The output common mode spreads from -32.9 mV to +11.1 mV, beyond
