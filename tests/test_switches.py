@@ -1,7 +1,7 @@
 """Switch test of SESPA (design review R3, R4).
 
-Builds the netlists of sespa_gain and sespa_phases from design/src with
-design/schgen.py and xschem (so the kit's junction areas are filled in), then
+Netlists design/sespa_gain.sch and design/sespa_phases.sch with xschem, as
+the Makefile does (so the kit's junction areas are filled in), then
 
 * sweeps the node of every distinct transmission-gate size of sespa_gain from
   0 V to vdd and holds its on-resistance to the budget of the switch's
@@ -19,7 +19,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import tempfile
 from pathlib import Path
 
@@ -72,19 +71,13 @@ def workdir():
 
 @pytest.fixture(scope="session")
 def netlists(workdir):
-    """Generate the schematics and netlist them with xschem, as the Makefile does."""
-    sch = workdir / "design"
+    """Netlist the schematics with xschem, as the Makefile does."""
+    sch = ROOT / "design"
     out = workdir / "netlist"
-    sch.mkdir()
     out.mkdir()
-    sources = [str(ROOT / "design" / "src" / f"{cell}.cir") for cell in CELLS]
-    for source in sources:
-        if not os.path.isfile(source):
-            pytest.fail(f"{source} is missing")
-    done = _run([sys.executable, str(ROOT / "design" / "schgen.py"), *sources, "--out", str(sch)],
-                ROOT, "schgen")
-    if done.returncode != 0:
-        pytest.fail(f"design/schgen.py exited {done.returncode}:\n{done.stderr}")
+    for cell in CELLS:
+        if not (sch / f"{cell}.sch").is_file():
+            pytest.fail(f"{sch / cell}.sch is missing")
     Path(os.path.expanduser("~/.xschem")).mkdir(exist_ok=True)
     paths = {}
     for cell in CELLS:
