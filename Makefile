@@ -3,13 +3,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # the python that carries the klayout module
 PYTHON_EXE ?= python3
 
-SOURCES := $(wildcard design/src/*.cir)
 SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all requirements schematics check-schematics netlists test staircase settling layout layout-plot extract wires wires-update crossings mismatch
+.PHONY: all requirements netlists test staircase settling layout layout-plot extract wires wires-update crossings mismatch
 
 all: requirements netlists layout staircase settling
 
@@ -22,19 +21,6 @@ build/requirements.stamp: requirements.txt
 		$$(python3 -c 'import os, sysconfig; print("--break-system-packages" if os.path.exists(os.path.join(sysconfig.get_path("stdlib"), "EXTERNALLY-MANAGED")) else "")') \
 		-r requirements.txt
 	touch $@
-
-schematics:
-	@test -n "$(SOURCES)" || { echo "no cell sources in design/src" >&2; exit 1; }
-	python3 design/schgen.py $(SOURCES) --out design
-
-check-schematics: schematics
-	@changed="$$(git status --porcelain --untracked-files=all -- 'design/*.sch')"; \
-	if [ -n "$$changed" ]; then \
-		echo "design/*.sch differ from design/src after regeneration:" >&2; \
-		echo "$$changed" >&2; \
-		git --no-pager diff --stat -- 'design/*.sch' >&2; \
-		exit 1; \
-	fi
 
 CORE_LEAVES := sespa_ota sespa_boost_ncas sespa_boost_pcas sespa_cmfb
 

@@ -211,9 +211,12 @@ whose fix is not built yet says so, and its item stands in
      - The leaves are label grids typed out from SPICE sources by a script,
        with no wires, so no schematic can be read as a circuit.
      - medium
-     - Not built yet: the leaves are still typed out by ``design/schgen.py``.
-       Wired schematics are to replace them. Listed in ``signoff/pending``.
-     - LVS of the drawn core and every row unchanged, once they are drawn.
+     - The seven leaves are redrawn as wired xschem schematics (differential
+       halves mirrored, stacks from vdd down to vss, the reason for each size
+       beside the device), and the script and its SPICE sources are retired.
+     - The netlists that xschem writes from the new schematics equal the old
+       ones line for line, and ``signoff extract`` of the core reports an LVS
+       match.
    * - R22
      - The operating-point searches of R7 (alternating Illinois searches of
        the input offset and the CMFB level) find no root under mismatch, so

@@ -150,8 +150,7 @@ doublet of the gain boosting.
 
 | Path | Contents |
 |---|---|
-| `design/src/*.cir` | hand-written device lists of the seven leaf cells, with the reason for each size |
-| `design/*.sch` | xschem schematics generated from them by `design/schgen.py` |
+| `design/*.sch` | xschem schematics of the seven leaf cells, with the reason for each size beside the device |
 | `spice/` | hand-written upper levels, `sespa_core` and `sespa` |
 | `layout/` | the Magic script that draws `sespa_core` and `sespa_bias` |
 | `bench/` | ngspice testbenches, one per figure source, their shared parts in `bench/parts/` (with `sespa_core_wires.spice`, generated from the extraction by `tools/core_wires.py`), and `crossings.toml`, the crossing corners of `make crossings` |
