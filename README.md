@@ -108,9 +108,8 @@ Two commands do all the set-up on a machine with the tools below:
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN
 means that all that failed stands in `signoff/pending`.
 
-CI runs `.ci/run`, which installs what it needs, regenerates the schematics and
-checks that they match their sources, builds the netlists and the layout and
-calls `make test`. On the sources of this revision the whole CI run took
+CI runs `.ci/run`, which installs what it needs, builds the netlists from the
+schematics and the layout, and calls `make test`. On the sources of this revision the whole CI run took
 466 s of wall time on 8 cores in a fresh clone, and ended with SIGNOFF OPEN for
 the amplifier and SIGNOFF PASS for the core. Outside CI, the whole run of
 `signoff/sespa.toml` that made the results table took 7.2 min and that of
