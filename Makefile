@@ -9,7 +9,7 @@ NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all requirements schematics check-schematics netlists test staircase settling layout layout-plot extract wires wires-update crossings mismatch
+.PHONY: all requirements schematics check-schematics netlists test staircase settling layout layout-plot extract wires wires-update crossings mismatch sfdr
 
 all: requirements netlists layout staircase settling
 
@@ -100,3 +100,6 @@ crossings: netlists layout
 
 mismatch: netlists layout
 	python3 tools/sweep_report.py mismatch --out doc/mismatch.rst
+
+sfdr: netlists layout
+	python3 tools/linearity_report.py --out doc/linearity.rst

@@ -21,22 +21,8 @@ set wr_vecnames
 set sweep = "dec 40 1k 10g"
 
 * x1 differential loop, for the closed-loop bandwidth
-alter @v.xdut.vdmp[acmag] = 1
-alter @v.xdut.vdmn[acmag] = -1
-ac $sweep
-set plot_voltage = "$curplot"
-alter @v.xdut.vdmp[acmag] = 0
-alter @v.xdut.vdmn[acmag] = 0
-alter @i.xdut.idmp[acmag] = 1
-alter @i.xdut.idmn[acmag] = -1
-ac $sweep
-alter @i.xdut.idmp[acmag] = 0
-alter @i.xdut.idmn[acmag] = 0
-let vx1 = ({$plot_voltage}.v(xdut.inp) - {$plot_voltage}.v(xdut.inn))/2
-let ix1 = ({$plot_voltage}.i(v.xdut.vdmp) - {$plot_voltage}.i(v.xdut.vdmn))/2
-let vx2 = (v(xdut.inp) - v(xdut.inn))/2
-let ix2 = (i(v.xdut.vdmp) - i(v.xdut.vdmn))/2
-wrdata loop_x1.txt vx1 ix1 vx2 ix2
+set loop_file = loop_x1.txt
+.include bench/parts/loop_probe.spice
 
 * booster loops at the cascode gates, differential (-1) and common mode (1)
 foreach index 1 2

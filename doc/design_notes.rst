@@ -382,6 +382,7 @@ the bounds and a fixed reference set from the first DC solution, the inputs
 stay at the reset level. At tt the figures are unchanged within 0.06 dB and 0.1 deg
 (``signoff sim`` of dcgain, core, loop, cmfb, noise, boost and headroom at tt,
 before and after), and dcgain takes 47 s instead of 9 minutes.
+
 Mismatch runs: offset in startup, CMFB offset in the common mode
 ----------------------------------------------------------------
 
@@ -411,3 +412,102 @@ a bound:
   in the common mode. Larger sink and steering devices, or a CMFB reference
   taken from the sinks' own gate, would shrink it. Not mended in this
   revision; it stands in ``signoff/pending`` with its figure.
+
+Model slew from the x1 range
+----------------------------
+
+The notes from here on come from the ``model`` bench and its block runs on
+the extracted core, and from the real-number model in Icarus, at the corner
+named. The first cut of the bench took the x4 slew rate from the large x1
+step, scaled by the load that each range slews, which follows from its time
+constant and feedback factor. At tt the x1 step slewed at 0.155 V/ns with time
+constants of 1.97 ns (x1) and 3.88 ns (x4), which scale to 0.196 V/ns, while
+the x4 steps slew at 0.165 V/ns (settle row) to 0.208 V/ns (overrange). The
+scaling assumes one pole in each loop, and the x1 small step does not settle
+as one (its time constant drifts from 1.8 ns to 2.0 ns), so it does not hold. The block run now ends with two x4 overrange samples
+from an empty load (0 V held, targets of -2 V and +2 V), and the slew rate is
+their steepest slope, corrected for the tanh transition of the model at the
+distance from the ideal target (0.216 V/ns at tt).
+
+Overrange samples that did not clip
+-----------------------------------
+
+The first block run held overrange samples of -1.5 V and +1.5 V. The OTA
+reached 1.484 V at tt, so those samples showed no swing limit. The targets are
+now -2 V and +2 V, and the output stops at 1.733 V, which the model takes as
+its swing.
+
+Doublet fitted to the phi2 edge
+-------------------------------
+
+The first fit of the doublet read the held x4 small step up to the 50 % point
+of the falling phi2 edge. In the last nanosecond the falling switches move
+the output by up to 0.8 mV, and the slow time constant went to the end of its
+grid (1.08 us at tt). Every phase is now read only up to 1 ns before phi2
+falls, where its final value is taken, and the tail gives 30.5 ns and a weight
+of -1.5e-5 at tt.
+
+Model record one step late
+--------------------------
+
+The first model advanced in 50 ps steps counted from each phi2 edge, and the
+testbench sampled the output at the same instants. Icarus ran the two in
+either order, so the record could lag the model by one step, and the
+single-pole case of ``tests/test_model.py`` read 5.459 mV at 20 ns against
+5.390 mV. The model now steps on a fixed time grid, with the first step of a
+phase starting where the delay ends, and the testbench strobes its samples at
+the end of each time step.
+
+Start of the amplifying phase
+-----------------------------
+
+The small steps show the loop acting about 0.52 ns after the 50 % point of
+phi2, while the edge turns the switches on and the ADC load shares its held
+sample with the reset output. With that taken as a first-order lag of the
+loop's drive instead of a delay, the model slewed early, and at tt the settle
+row's step agreed within 1.95 mV at 20 ns instead of 1.57 mV with the delay
+(both with the first slew rate of 0.228 V/ns). The model keeps the delay.
+
+Kick of the new sample
+----------------------
+
+At ss_cold the overrange steps first move about 4 % of their target the wrong
+way within 0.5 ns, the kick of the new sample through Cf, and then recover at
+0.36 V/ns. The first slew fit took that recovery for the slew and failed. The
+steepest slope is now read only where the output has covered 10 % to 50 % of
+its way, which gives 0.212 V/ns at ss_cold. A start term for the kick was
+tried beside the share and the delay, with a third small step in each range
+(to the negative of the sample held). In a small step the kick scales with the final
+value exactly as the delay does, so the three steps could not tell them apart,
+and the kick was dropped. The delay holds both (0.07 ns at ss_cold, 0.54 ns
+at tt), and the third step stays in the least-squares fit of share and delay.
+
+x1 small step at ss_cold
+------------------------
+
+The x1 small step at ss_cold settles with a time constant that drifts from
+1.8 ns to 2.2 ns, 0.087 off a straight line in the log of the error, and the
+first fit refused anything beyond 0.05. The bound is now 0.15, which still
+refuses ringing and the sum of two comparable poles. The x1 range is not
+compared with the transistors.
+
+Error lines split by the log
+----------------------------
+
+The bench first wrote ngspice's output and error streams into one log. At
+ss_cold an echo line of the gain sweep was cut in two by the notes of gmin
+stepping, its second half began with "error", and the bench took it for an
+ngspice error. The two streams now go to separate files, and both are read.
+
+Slower settling after the slew
+------------------------------
+
+On the transistors the settle row's step settles with a time constant of
+about 4.1 ns just after the slew, which falls to 3.9 ns by 40 ns, while the
+small x4 step of the block run gives 3.88 ns at tt. A scratch run of the x4
+loop at each output level from -0.8 V to +0.4 V at tt moved the crossover by
+under 1.5 %, so the excess comes from the slew itself, whose recovery the
+single time constant of the model leaves out. It stays in the agreement at
+20 ns (1.30 mV at tt, 2.75 mV at ss_hot) and is 0.17 mV and 0.72 mV at 30 ns.
+The time constants are still taken from the small steps alone, so that the
+comparison with the settle row's step stays a prediction. Not mended.

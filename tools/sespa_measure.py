@@ -94,9 +94,9 @@ def read_wave(path):
     return Wave(path, names, data)
 
 
-def crossings(wave, name):
-    """Rising and falling 50 % crossings of a column, against supply/2."""
-    level = wave.column(name) - wave.column("supply") / 2
+def crossings(wave, name, threshold=None):
+    """Rising and falling crossings of a column, against supply/2 unless a threshold is given."""
+    level = wave.column(name) - (wave.column("supply") / 2 if threshold is None else threshold)
     high = level > 0
     time = wave.time
 
@@ -107,7 +107,8 @@ def crossings(wave, name):
     rising = interpolate(np.flatnonzero(~high[:-1] & high[1:]))
     falling = interpolate(np.flatnonzero(high[:-1] & ~high[1:]))
     if rising.size == 0 and falling.size == 0:
-        raise MeasureError(f"{wave.path}: {name} never crosses supply/2")
+        raise MeasureError(f"{wave.path}: {name} never crosses "
+                           + ("supply/2" if threshold is None else f"{threshold:g}"))
     return rising, falling
 
 

@@ -1,0 +1,2 @@
+op
+print v(xtop.mid)

@@ -1,0 +1,4 @@
+.subckt leaf a b
+rschematic a b 10
++ m=1
+.ends leaf

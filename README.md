@@ -145,6 +145,7 @@ doublet of the gain boosting.
 | Python 3 with numpy, matplotlib and pytest | measurement, plots and tests (`requirements.txt`) |
 | Magic, with the kit's sky130A technology | draws the core and the bias generator from `layout/sespa_core.tcl`; signoff also runs it, KLayout and netgen for DRC, LVS and extraction |
 | Python with the KLayout module (`$PYTHON_EXE`) | the layout plot |
+| Icarus Verilog 13 (`iverilog -g2012`, `vvp`) | runs the real-number model in the `model` bench and in `make sfdr` |
 
 ## Layout of the repository
 
@@ -153,11 +154,12 @@ doublet of the gain boosting.
 | `design/src/*.cir` | hand-written device lists of the seven leaf cells, with the reason for each size |
 | `design/*.sch` | xschem schematics generated from them by `design/schgen.py` |
 | `spice/` | hand-written upper levels, `sespa_core` and `sespa` |
+| `model/` | the real-number SystemVerilog model of the amplifier (`sespa_model.sv`) and its testbench, whose terms the `model` bench fits at each corner |
 | `layout/` | the Magic script that draws `sespa_core` and `sespa_bias` |
 | `bench/` | ngspice testbenches, one per figure source, their shared parts in `bench/parts/` (with `sespa_core_wires.spice`, generated from the extraction by `tools/core_wires.py`), and `crossings.toml`, the crossing corners of `make crossings` |
-| `tools/` | the measurements of the benches, the wiring and sweep report tools, and the plot scripts |
+| `tools/` | the measurements of the benches, the command of the `model` bench and its fits, the wiring, sweep and linearity report tools, and the plot scripts |
 | `tests/` | tests of the measurements, the assemblies and the switches and phases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, the generated crossing and mismatch reports, and the plots |
+| `doc/` | design review, design notes, the generated crossing, mismatch and linearity reports, and the plots |
 | `signoff/` | the sign-off configurations (`sespa.toml` for the amplifier, `sespa_core.toml` for the drawn core), the locked limits and the pending list |
 
 ## Blocks
