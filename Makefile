@@ -8,7 +8,7 @@ NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all requirements netlists test staircase settling layout layout-plot extract wires wires-update crossings mismatch sfdr
+.PHONY: all requirements netlists test staircase settling layout layout-plot extract wires wires-update crossings mismatch sfdr datasheet datasheet-check
 
 all: requirements netlists layout staircase settling
 
@@ -47,6 +47,7 @@ test: requirements netlists layout wires
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
+	$(MAKE) --no-print-directory datasheet-check || status=1; \
 	exit $$status
 
 staircase: netlists layout
@@ -89,3 +90,33 @@ mismatch: netlists layout
 
 sfdr: netlists layout
 	python3 tools/linearity_report.py --out doc/linearity.rst
+
+# The datasheet's table and curves come from the last sign-off run of
+# signoff/sespa.toml (make test), each row with the view it was judged on.
+SIGNOFF_RUN := build/signoff/sespa/spec
+RUN_NAME := signoff run signoff/sespa.toml (make test) on the sources of this revision
+VIEWS := settle=extracted settle_45ns=extracted dc_gain=extracted \
+	phase_margin_x1=extracted offset_sigma=extracted noise=extracted \
+	sampled_noise=extracted power=extracted function=extracted \
+	function_typical=extracted startup=extracted cmfb_stability=extracted \
+	booster_stability=schematic booster_above_bandwidth=schematic \
+	booster_below_folding_pole=schematic settle_model=model \
+	"model_agreement=model against extracted" sfdr=model cm_error=extracted \
+	headroom=extracted phase_early=schematic phase_late=schematic
+
+define characteristics
+	@test -s $(SIGNOFF_RUN)/values.csv || { echo "no $(SIGNOFF_RUN)/values.csv: run make test first" >&2; exit 1; }
+	python3 tools/datasheet_table.py $(SIGNOFF_RUN)/values.csv \
+		--config signoff/sespa.limits.toml signoff/sespa.toml \
+		--view $(VIEWS) --run "$(RUN_NAME)" --out $(1)
+endef
+
+datasheet: layout-plot
+	$(call characteristics,doc/characteristics.rst)
+	python3 tools/plot_datasheet.py --run $(SIGNOFF_RUN) --out doc
+
+# the committed table must be the one that this run of make test gives
+datasheet-check:
+	@mkdir -p build/datasheet
+	$(call characteristics,build/datasheet/characteristics.rst)
+	diff -u doc/characteristics.rst build/datasheet/characteristics.rst

@@ -511,3 +511,43 @@ single time constant of the model leaves out. It stays in the agreement at
 20 ns (1.30 mV at tt, 2.75 mV at ss_hot) and is 0.17 mV and 0.72 mV at 30 ns.
 The time constants are still taken from the small steps alone, so that the
 comparison with the settle row's step stays a prediction. Not mended.
+
+Kick stronger than the delay
+----------------------------
+
+A copy of the design with the bias generator's MN1 at L = 4 um (the source
+reference and its copies at about a quarter of their current) gave no model
+figure at ss_cold. Its small x4 steps start ahead of the loop's own pole,
+because the kick of the new sample through Cf outweighs the delay of the phi2
+edge, and the fit refused the negative delay (-0.60 ns) that the small steps
+gave. A negative delay is now a lead: when phi2 rises, the model moves the
+output by that much settling at once. Every corner of the design gives a
+positive delay (0.07 ns at ss_cold, 0.54 ns at tt), so its figures are
+unchanged.
+
+Planted fault of the model rows
+-------------------------------
+
+The planted fault of the model rows must leave a circuit that the bench can
+still fit, so that a row fails with a figure rather than a refused fit. Four
+slips were tried with ``signoff sim signoff/sespa.toml model`` at tt and
+ss_cold on patched copies:
+
+- the input pair at L = 5 um: the x4 time constant grows to 20.9 ns at tt,
+  but the gate capacitance on the summing nodes changes the start of each
+  step so much that share and delay no longer describe it (share 0.23, delay
+  -9.6 ns), and the fit stops there;
+- the input pair at W = 4 um: at tt the open-loop deck's DC servos do not
+  hold the operating point (the CMFB balance stays 1 mV off), so the deck
+  writes no gain;
+- the pcas booster pair at L = 5 um in the schematic and the layout: its
+  doublet falls near the loop's own pole, and the x4 small step no longer
+  settles as one pole (0.25 off a straight line in log);
+- MN1 of the bias generator at L = 4 um: the bench fits (tau 8.7 ns, slew
+  0.079 V/ns at tt), but settle_model reads 0.26 mV at tt, within its limit.
+
+MN1 at L = 8 um gave settle_model 7.8 mV at tt, but at ff_hot the x1 small
+step strayed 0.165 from one pole and the fit stopped. MN1 at L = 6 um is the
+planted fault (``bias_mirror_length``): the bench fits at all five corners,
+and settle_model reads 1.90 mV (ss_cold) to 7.52 mV (ss_hot), 2.43 mV at tt,
+beyond its 0.8 mV limit everywhere.

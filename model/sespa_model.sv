@@ -37,6 +37,18 @@ module sespa_model (
     return level < SWING_LOW ? SWING_LOW : (level > SWING_HIGH ? SWING_HIGH : level);
   endfunction
 
+  // Slew-limited first order toward the settled level: with
+  // d(fast)/dt = slew * tanh((settled - fast) / (slew * tau)),
+  // sinh((settled - fast) / (slew * tau)) decays as exp(-t / tau), which is
+  // solved exactly over each step.
+  function automatic real approach(input real level, input real step);
+    real span, settled, error;
+    span = slew * tau;
+    settled = target / (1.0 + 1.0 / (open_loop_gain(level) * beta));
+    error = span * $asinh($sinh((settled - level) / span) * $exp(-step / tau));
+    return limited(settled - error);
+  endfunction
+
   initial begin
     amplifying = 1'b0;
     held = 0.0;
@@ -55,7 +67,8 @@ module sespa_model (
 
   // amplifying phase: the adc load joins the reset output and shares its
   // held sample, and the loop acts once the phi2 edge has turned the
-  // switches on
+  // switches on. A negative delay is a lead, the kick of the new sample
+  // through Cf, taken as that much settling at once.
   always @(posedge phi2) begin
     beta  = x4 ? BETA_X4  : BETA_X1;
     tau   = x4 ? TAU_X4   : TAU_X1;
@@ -64,9 +77,11 @@ module sespa_model (
     delay = x4 ? DELAY_X4 : DELAY_X1;
 
     fast = limited(share * held);
+    if (delay < 0.0)
+      fast = approach(fast, -delay);
     slow = fast;
     vout = fast;
-    last = $realtime + delay;
+    last = $realtime + (delay > 0.0 ? delay : 0.0);
     amplifying = 1'b1;
   end
 
@@ -76,20 +91,14 @@ module sespa_model (
     held = vout;
   end
 
-  // Slew-limited first order toward the settled level: with
-  // d(fast)/dt = slew * tanh((settled - fast) / (slew * tau)),
-  // sinh((settled - fast) / (slew * tau)) decays as exp(-t / tau), which is
-  // solved exactly over each step. The steps lie on a fixed time grid, and the
-  // first of a phase starts where the delay ends.
+  // the steps lie on a fixed time grid, and the first of a phase starts
+  // where the delay ends
   always #(STEP) begin : integrate
-    real step, span, settled, error;
+    real step;
     if (amplifying && $realtime > last) begin
       step = $realtime - last;
       last = $realtime;
-      span = slew * tau;
-      settled = target / (1.0 + 1.0 / (open_loop_gain(fast) * beta));
-      error = span * $asinh($sinh((settled - fast) / span) * $exp(-step / tau));
-      fast = limited(settled - error);
+      fast = approach(fast, step);
 
       // booster doublet: a share of the step follows its own slow pole
       slow = fast + (slow - fast) * $exp(-step / DOUBLET_TAU);

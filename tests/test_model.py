@@ -162,11 +162,18 @@ def test_share_and_delay_need_two_kinds_of_step(tmp_path):
         fit.share_and_delay(tau, [steps[1], steps[1]])
 
 
-def test_share_and_delay_refuse_a_lead(tmp_path):
+def test_share_and_delay_known_lead(tmp_path):
+    tau, steps = share_case(tmp_path, 0.5, -0.5 * NS)
+    share, delay = fit.share_and_delay(tau, steps)
+    assert share == pytest.approx(0.5, abs=5e-3)
+    assert delay == pytest.approx(-0.5 * NS, abs=0.03 * NS)
+
+
+def test_share_and_delay_refuse_a_step_away_from_the_target(tmp_path):
     tau, steps = share_case(tmp_path, 0.5, 0.0)
-    early = [(error * 0.8, final, held) for error, final, held in steps]
-    with pytest.raises(fit.FitError, match="negative delay"):
-        fit.share_and_delay(tau, early)
+    backward = [(-error, final, held) for error, final, held in steps]
+    with pytest.raises(fit.FitError, match="extrapolation factor|load share"):
+        fit.share_and_delay(tau, backward)
 
 
 def slewing(target, slew, tau, delay=0.5 * NS, limit=None):
@@ -398,6 +405,12 @@ def test_model_share_and_delay(tmp_path):
     assert np.interp(0.5 * NS, phase.time, phase.output) == pytest.approx(-0.4, abs=1e-9)
     errors = fit.errors_at(phase, {"20ns": 20 * NS})
     assert errors["20ns"] == pytest.approx(1.2 * math.exp(-19 / 4), rel=2e-3)
+
+
+def test_model_lead(tmp_path):
+    phase = model_step(tmp_path, SHARE_X4=0.5, DELAY_X4=-1 * NS)
+    errors = fit.errors_at(phase, {"20ns": 20 * NS})
+    assert errors["20ns"] == pytest.approx(1.2 * math.exp(-21 / 4), rel=2e-3)
 
 
 def test_model_finite_gain(tmp_path):

@@ -12,11 +12,19 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+import plot_staircase
 import sespa_levels
 import sespa_loop
+import sespa_measure
+import sespa_model
+import sespa_model_fit
 
 RUN = "build/signoff/sespa/spec"
+SAMPLE_RATE = 5e6
+SETTLE_LIMIT_MV = 0.8
+FULL_SCALE = 0.8
 LIMITS = "signoff/sespa.limits.toml"
+TYPICAL = "tt"
 
 
 class PlotError(Exception):
@@ -67,6 +75,45 @@ def loop_curves(run, corners):
     return curves
 
 
+def settling_curves(run, corner):
+    """Distance from the final value of the settle row's step, on the
+    transistors and on the model, as the model bench recorded them."""
+    try:
+        transistors = sespa_measure.read_wave(run_file(run, "model", corner, "settle/wave.txt"))
+        model = sespa_measure.read_wave(run_file(run, "model", corner, "model/step.txt"))
+        phases = [sespa_model_fit.amplifying_phases(transistors)[sespa_model.SETTLE_PHASE - 1],
+                  sespa_model_fit.amplifying_phases(model, threshold=0.5)[0]]
+    except (sespa_measure.MeasureError, sespa_model_fit.FitError, IndexError) as failure:
+        raise PlotError(f"settle row's step at {corner}: {failure}") from None
+    return {name: (phase.time, np.abs(phase.error))
+            for name, phase in zip(("extracted", "model"), phases)}
+
+
+def spectrum(run, corner):
+    """Output spectrum of the model's sine, in dB against the input tone."""
+    path = run_file(run, "model", corner, "model/sine.txt")
+    try:
+        samples = sespa_model.read_sine(path, sespa_model.SINE_SAMPLES)
+    except sespa_model.BenchError as failure:
+        raise PlotError(str(failure)) from None
+    magnitude = np.abs(np.fft.rfft(samples))
+    level_db = 20 * np.log10(np.maximum(magnitude, 1e-30) / magnitude[sespa_model.SINE_CYCLES])
+    frequency = np.arange(magnitude.size) * SAMPLE_RATE / samples.size
+    return frequency[1:], level_db[1:]
+
+
+def staircase(run, corner):
+    try:
+        wave = sespa_measure.read_wave(run_file(run, "pixel", corner, "wave.txt"))
+        wave.require(sespa_measure.COLUMNS["samples"])
+        samples = sespa_measure.extract_samples(wave)
+    except sespa_measure.MeasureError as failure:
+        raise PlotError(str(failure)) from None
+    if not samples:
+        raise PlotError(f"{wave.path}: no sample found")
+    return samples
+
+
 def save(figure, out):
     figure.tight_layout()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
@@ -106,6 +153,32 @@ def plot_loop(curves, out):
     save(figure, out)
 
 
+def plot_settling(curves, out):
+    figure, axes = plt.subplots(figsize=(4.4, 3.2), dpi=100)
+    for (name, (time, error)), style in zip(curves.items(), STYLES):
+        axes.semilogy(time * 1e9, np.maximum(error * 1e3, 1e-6), linestyle=style,
+                      linewidth=1.0, label=name)
+    axes.axhline(SETTLE_LIMIT_MV, color="0.5", linewidth=0.8, linestyle="--")
+    axes.axvline(80, color="0.5", linewidth=0.8, linestyle=":")
+    axes.set_xlim(0, 150)
+    axes.set_ylim(1e-5, 2e3)
+    axes.set_xlabel("time from the 50 % point of phi2 (ns)")
+    axes.set_ylabel("distance from the final value (mV)")
+    axes.grid(linewidth=0.3)
+    axes.legend(fontsize=7)
+    save(figure, out)
+
+
+def plot_spectrum(frequency, level_db, out):
+    figure, axes = plt.subplots(figsize=(4.4, 3.2), dpi=100)
+    axes.plot(frequency / 1e6, level_db, linewidth=0.8)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("level against the input tone (dB)")
+    axes.set_ylim(max(-200, float(np.min(level_db)) - 5), 5)
+    axes.grid(linewidth=0.3)
+    save(figure, out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=RUN, help="spec folder of a signoff run of sespa.toml")
@@ -115,11 +188,18 @@ def main(argv=None):
         corners = corner_names()
         gains = gain_curves(args.run, corners)
         loops = loop_curves(args.run, corners)
+        settling = settling_curves(args.run, TYPICAL)
+        frequency, level_db = spectrum(args.run, TYPICAL)
+        samples = staircase(args.run, TYPICAL)
     except PlotError as failure:
         print(f"plot_datasheet: {failure}", file=sys.stderr)
         return 1
     plot_gain(gains, os.path.join(args.out, "open_loop_gain.png"), 74)
     plot_loop(loops, os.path.join(args.out, "loop_x1.png"))
+    plot_settling(settling, os.path.join(args.out, "settling_model.png"))
+    plot_spectrum(frequency, level_db, os.path.join(args.out, "model_spectrum.png"))
+    plot_staircase.plot(samples, FULL_SCALE, os.path.join(args.out, "staircase.png"))
+    print(os.path.join(args.out, "staircase.png"))
     return 0
 
 

@@ -151,7 +151,8 @@ def share_and_delay(tau, steps):
     -(final - share * held) * exp(delay / tau), which is linear in
     exp(delay / tau) and its product with share. A kick of the new sample
     through Cf would scale with the final value as the delay does, so small
-    steps cannot tell the two apart, and the delay holds both.
+    steps cannot tell the two apart, and the delay holds both. Where the kick
+    wins, the delay is negative, a lead of the loop.
     """
     if len(steps) < 2:
         raise FitError(f"{len(steps)} small steps, at least 2 are needed for share and delay")
@@ -165,8 +166,6 @@ def share_and_delay(tau, steps):
     share = share_factor / factor
     if not 0 < share < 1:
         raise FitError(f"the load share {share:.4g} lies outside 0 to 1")
-    if factor < 1:
-        raise FitError(f"the small steps give a negative delay ({tau * math.log(factor) * 1e9:.3f} ns)")
     return share, tau * math.log(factor)
 
 
