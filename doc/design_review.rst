@@ -65,9 +65,9 @@ so and the item stands in ``signoff/pending``.
      - The pole is taken with the cascode gates held at AC ground, and the
        peaking with the booster running is printed beside it.
      - ``boost`` at every corner, printing the peaking beside the pole. The
-       planted fault that must fail this row is not built yet and is listed in
-       ``signoff/pending``. The fault ``booster_pair_length`` fails the
-       neighbouring row, booster_above_bandwidth.
+       planted fault ``pcas_pair_on_fold`` must fail this row, and
+       ``booster_pair_length`` the neighbouring row,
+       booster_above_bandwidth.
    * - R7
      - Held in the amplifying phase, the summing nodes and the CMFB control
        have no DC path, so the DC benches cannot hold their levels.
