@@ -8,6 +8,8 @@ import sys
 import numpy as np
 import pytest
 
+from waves import write_wave
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOOL = os.path.join(ROOT, "tools", "sespa_measure.py")
 CASES = os.path.join(ROOT, "tests", "cases", "measure")
@@ -19,18 +21,6 @@ EDGE = 0.5 * NS
 PERIOD = 200 * NS
 STEP = 0.25 * NS
 TAU = 10 * NS
-
-
-# wave files in the layout that ngspice wrdata writes
-
-def write_wave(path, time, columns):
-    names = ["time"] + list(columns)
-    with open(path, "w") as handle:
-        handle.write("".join(f" {name:<15}" for name in names) + "\n")
-        for index, instant in enumerate(time):
-            values = [instant] + [columns[name][index] for name in columns]
-            handle.write("".join(f"{value: .8e} " for value in values) + "\n")
-    return str(path)
 
 
 def grid(stop, breakpoints=()):

@@ -10,6 +10,7 @@ import pytest
 import sespa_model as bench
 import sespa_model_fit as fit
 from sespa_measure import read_wave
+from waves import write_wave
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "model")
@@ -19,18 +20,6 @@ NS = 1e-9
 VDD = 1.8
 STEP = 0.05 * NS
 TAU = 4 * NS
-
-
-# records in the layout that ngspice wrdata writes
-
-def write_wave(path, time, columns):
-    names = ["time"] + list(columns)
-    with open(path, "w") as handle:
-        handle.write("".join(f" {name:<15}" for name in names) + "\n")
-        for index, instant in enumerate(time):
-            values = [instant] + [columns[name][index] for name in columns]
-            handle.write("".join(f"{value: .10e} " for value in values) + "\n")
-    return str(path)
 
 
 def one_phase(path, output, length=97 * NS, gain4=True, input_level=0.0):

@@ -11,7 +11,9 @@ switched-capacitor CMFB. The main figure is settling to 0.05 % of full scale
 
 ![SESPA block diagram](doc/block_diagram.png)
 
-The block diagram is drawn by `tools/plot_block_diagram.py`.
+The block diagram is drawn by `tools/plot_block_diagram.py`. The datasheet,
+`doc/datasheet.rst`, gives the pins, the operating conditions, the electrical
+characteristics over the five corners, the area and the main curves.
 
 ## Results
 
@@ -27,9 +29,12 @@ booster rows and the project's headroom row run on the leaf schematics, because
 the booster loops can only be broken inside the core, and carry the core's
 extracted wiring between the nets of its own level. The bias generator, the
 gain network and the switch phases are schematics with estimated wire loads,
-which is why signoff calls every row "met on the schematic". The CI run ended
-in SIGNOFF OPEN: every binding row is met at every corner, the planted booster
-fault is caught, and the two model rows stand in `signoff/pending`.
+which is why signoff calls every row "met on the schematic". The model rows
+run the real-number model (`model/sespa_model.sv`, in Icarus), whose terms the
+`model` bench fits at each corner from block runs on the extracted core; the
+same bench runs the settle row's step on the extracted core for
+model_agreement. The run ended in SIGNOFF PASS: every row is met at every
+corner, and the four planted faults of the configuration are caught.
 
 The settle row is the step after the reset in phi1, from a -0.8 V sample held
 on the ADC load to a +0.8 V sample, timed from the 50 % point of phi2 at the
@@ -54,11 +59,15 @@ pin.
 | booster_below_folding_pole | at least 1 | 7.0 |  | ss_cold | leaf schematics with extracted wiring |
 | cm_error (project row) | within ±20 | -10.5 | mV | ss_cold | extracted core |
 | headroom (project row) | at least 50 | 50.9 | mV | ss_cold | leaf schematics |
-| settle_model | at most 0.8 |  | mV |  | not measured, no model yet |
-| model_agreement | at most 0.3 |  | mV |  | not measured, no model yet |
-| sfdr (stretch) | at least 70 |  | dB |  | not measured, no model yet |
+| phase_early (project row) | at least 0.5 | 0.776 | ns | ff_hot | schematic |
+| phase_late (project row) | at least 1.0 | 1.823 | ns | ss_hot | schematic |
+| settle_model, x4, 80 ns | at most 0.8 | 0.0115 | mV | ff_hot | model |
+| model_agreement, x4, 80 ns | at most 0.3 | 0.0100 | mV | ff_hot | model against extracted core |
+| sfdr (stretch), x4, 1.6 Vpp | at least 70 | 84.5 | dB | ss_hot_rclow | model |
 
-The two project rows come from the first-cut review. cm_error is the output
+The first two project rows come from the first-cut review, and the phase rows
+hold the order of the switch phases (SESPA architecture, Switching and
+capacitors): p1e falls before p1, and p1 before phi2 rises. cm_error is the output
 common mode from vcm where phi2 falls, after ten periods that bring the CMFB to
 its periodic steady state. headroom is the least Vds minus Vdsat of every
 OTA, booster and bias device at -0.8 V, 0 V and +0.8 V of differential output,
@@ -66,6 +75,22 @@ at the common mode that the CMFB sets; `bench/headroom.sp` prints the whole
 table. The sampled noise of one x4 sample splits into the kT/C of Cs, the
 OTA's noise in the amplifying phase and the reset noise, each printed by
 `noise`.
+
+The planted faults are patches that signoff applies to a copy of the project,
+each of which must make a passing row fail:
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| `booster_pair_length` | pcas booster pair at L = 5 um in its schematic | booster_above_bandwidth |
+| `pcas_pair_on_fold` | pcas booster pair at W = 200 um, L = 5 um, loading the fold nodes | booster_below_folding_pole |
+| `bias_mirror_length` | MN1 of the bias generator at L = 6 um, so every current copied from the source reference falls | settle_model |
+| `p1e_from_late_phase` | p1e taken from the late phase in `sespa_phases` | phase_early |
+| `input_dummy_drain` (core) | a dummy's drain drawn onto the input net | LVS |
+
+The model's linearity over output amplitude and input frequency at tt and
+ss_hot is in `doc/linearity.rst` (`make sfdr`, 9.5 min): at 1.6 Vpp the SFDR is
+95.5 dB at tt and 84.9 dB at ss_hot, and every input frequency gives the same
+figure within 0.1 dB.
 
 `signoff run signoff/sespa_core.toml` judges the drawn core and its bias
 generator alone. It ended in SIGNOFF PASS, outside CI and in CI.
