@@ -27,27 +27,30 @@ T {half the cascode density,
 more vsd for MP10} 1430 222 0 0 0.2 0.2 {}
 T {15 times the pair density,
 sets the tail vds} 1430 542 0 0 0.2 0.2 {}
-T {source unit} 1790 82 0 0 0.2 0.2 {}
+T {six source units, matched
+to the sources for the
+output common mode} 1790 82 0 0 0.2 0.2 {}
 T {half the cascode density,
 more vsd for MP4} 1790 222 0 0 0.2 0.2 {}
 T {input pair density,
 so ta sits at the
 tail level} 1790 402 0 0 0.2 0.2 {}
-T {20 uA, tail unit} 1790 542 0 0 0.2 0.2 {}
+T {120 uA, six tail units} 1790 542 0 0 0.2 0.2 {}
 T {half a source unit} 2150 82 0 0 0.2 0.2 {}
 T {half the cascode density,
 more vsd for MP8} 2150 222 0 0 0.2 0.2 {}
 T {trimmed at five corners
 for 50 mV on the sinks
 and the nmos cascodes} 2150 542 0 0 0.2 0.2 {}
-T {source unit} 2510 82 0 0 0.2 0.2 {}
+T {six source units, matched
+to the sources for the
+output common mode} 2510 82 0 0 0.2 0.2 {}
 T {half the cascode density,
 more vsd for MP6} 2510 222 0 0 0.2 0.2 {}
 T {nmos cascode density,
 so ka sits at the
 sink level} 2510 402 0 0 0.2 0.2 {}
-T {20 uA, sink unit,
-a 17.5th of the sinks} 2510 542 0 0 0.2 0.2 {}
+T {120 uA, six sink units} 2510 542 0 0 0.2 0.2 {}
 T {sespa_bias} 0 -300 0 0 0.6 0.6 {}
 T {input, self-cascoded so it starts
 on the pin current alone} 140 -110 0 0 0.25 0.25 {}
@@ -232,20 +235,20 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 420 0 0 {name=MN4 W=25.6 L=0.5 nf=1 mult=
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 100 0 0 {name=MP1 W=0.97 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 920 100 0 0 {name=MP2 W=16.67 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 240 0 0 {name=MP3 W=28.2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 100 0 0 {name=MP4 W=16.67 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 240 0 0 {name=MP5 W=56.4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 100 0 0 {name=MP6 W=16.67 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 240 0 0 {name=MP7 W=56.4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 100 0 0 {name=MP4 W=100.02 L=1 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 240 0 0 {name=MP5 W=338.4 L=0.35 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 100 0 0 {name=MP6 W=100.02 L=1 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 240 0 0 {name=MP7 W=338.4 L=0.35 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=MP8 W=8.33 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 240 0 0 {name=MP9 W=28.2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 100 0 0 {name=MP10 W=8.33 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 240 0 0 {name=MP11 W=28.2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 560 0 0 {name=MK1 W=0.66 L=0.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 560 0 0 {name=MK2 W=13.7 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 420 0 0 {name=MK3 W=17.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 560 0 0 {name=MK2 W=82.2 L=3 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 420 0 0 {name=MK3 W=105.6 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 560 0 0 {name=MC1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 560 0 0 {name=MT1 W=3.2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 420 0 0 {name=MT2 W=6.4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 560 0 0 {name=MT1 W=19.2 L=1 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 420 0 0 {name=MT2 W=38.4 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 110 420 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 110 560 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 180 475 0 0 {name=l3 lab=im}

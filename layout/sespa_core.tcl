@@ -41,14 +41,16 @@ array set size {
   bias.MN4   {nfet_01v8_lvt 25.6 0.5 1}
   bias.MP1   {pfet_01v8_lvt 0.97 0.35 1}
   bias.MP2   {pfet_01v8 16.67 1 1}
+  bias.MP4   {pfet_01v8 100.02 1 6}
   bias.MP3   {pfet_01v8_lvt 28.2 0.35 1}
-  bias.MP5   {pfet_01v8_lvt 56.4 0.35 1}
+  bias.MP5   {pfet_01v8_lvt 338.4 0.35 6}
   bias.MP8   {pfet_01v8 8.33 1 1}
   bias.MK1   {nfet_01v8_lvt 0.66 0.9 1}
-  bias.MK2   {nfet_01v8 13.7 3 1}
-  bias.MK3   {nfet_01v8_lvt 17.6 0.5 1}
+  bias.MK2   {nfet_01v8 82.2 3 6}
+  bias.MK3   {nfet_01v8_lvt 105.6 0.5 6}
   bias.MC1   {nfet_01v8_lvt 0.42 1 1}
-  bias.MT2   {nfet_01v8_lvt 6.4 0.5 1}
+  bias.MT1   {nfet_01v8 19.2 1 6}
+  bias.MT2   {nfet_01v8_lvt 38.4 0.5 6}
 }
 
 # drawing grid, um
@@ -505,15 +507,16 @@ array unset tracks
 array unset track_span
 set rows {}
 
-# each source unit keeps the single finger of the schematic, as wide as one
-# of MSP. Narrower fingers carry up to a fifth more current per um and move
-# vpsrc, so the reference stands between its copies instead of interleaving.
+# each source unit is a single finger as wide as one of MSP, and the tail and
+# sink references take six. Narrower fingers carry up to a fifth more current
+# per um and move vpsrc, so the reference stands between its copies instead of
+# interleaving.
 set longest_finger 17
 lappend rows bias_source p [list \
   [folded bias.MP8 vdd pd vpsrc] \
-  [folded bias.MP2 vdd pb vpsrc] \
+  [folded bias.MP4 vdd pb vpsrc] \
   [folded bias.MP2 vdd pa vpsrc] \
-  [folded bias.MP2 vdd pc vpsrc] \
+  [folded bias.MP4 vdd pc vpsrc] \
   [folded bias.MP8 vdd pe vpsrc]]
 set longest_finger 9.4
 lappend rows bias_cascode_p p [list \
@@ -539,7 +542,7 @@ lappend rows bias_cascode_n n [list \
 set longest_finger 0.8
 set mirror [list [paired bias.MI1 [spread ABCBA {A {vss im ibias} B {vss na ibias} C {vss nb ibias}}]]]
 set longest_finger 4
-lappend mirror [folded bias.MI1 vss ta vtail]
+lappend mirror [folded bias.MT1 vss ta vtail]
 lappend rows bias_mirror n $mirror
 
 set columns {vss vdd ibias im na nb vpsrc vcasp pa pb pc pd pe vtail vnsnk vcasn vcmi ka ta vdd vss}

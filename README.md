@@ -205,9 +205,10 @@ The bias generator (`sespa_bias`) is drawn by the same script as a cell of its
 own, in four rows: the PMOS source units, the PMOS cascodes with the vcasp
 diode, the NMOS cascodes with the sink reference and the vcasn and vcmi diodes,
 and the input mirror with the tail reference. The input device is
-common-centroid between its two copies. Each source unit keeps the single finger of the schematic, as wide as a
-finger of MSP, so the source reference stands between its copies instead of
-being interdigitated.
+common-centroid between its two copies. Each source unit is a single finger
+as wide as a finger of MSP. The source reference is one unit and stands
+between its copies instead of being interdigitated, and the tail and sink
+references take six units each.
 
 `signoff run signoff/sespa_core.toml` checks the drawn core against
 `spice/sespa_core.spice` with the netlists of its four leaves
