@@ -409,9 +409,142 @@ a bound:
   mismatch. The switched-capacitor CMFB sets the output common mode as far
   from vcm as vcmctl sits from vnsnk, so the offset between the sinks and
   their bias replica, over the gm of the steered share, appears one for one
-  in the common mode. Larger sink and steering devices, or a CMFB reference
-  taken from the sinks' own gate, would shrink it. Not mended in this
-  revision; it stands in ``signoff/pending`` with its figure.
+  in the common mode. The next note traces it to the bias references and
+  records the mend.
+
+Tail and sink references against the output common mode
+--------------------------------------------------------
+
+The common-mode spread of the mismatch runs was traced device by device. In a
+scratch copy of the netlists a 2 mV source in series with one gate at a time
+(with both devices of a core pair together) shifted that device's threshold,
+and the settle bench ran at tt, on the extracted core for the bias devices and
+on the core schematic for the core devices. The shift of
+``settle.cm_error_mv`` per millivolt, times the kit's threshold sigma of the
+device, gives its share of the spread:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Threshold sigma
+     - Shift per mV
+     - Share
+   * - MP6, sink reference source
+     - 16.67/1
+     - 1.43 mV
+     - 4.19 mV
+     - 6.0 mV
+   * - MT1, tail reference
+     - 3.2/1
+     - 1.88 mV
+     - 2.46 mV
+     - 4.6 mV
+   * - MP4, tail reference source
+     - 16.67/1
+     - 1.43 mV
+     - 2.96 mV
+     - 4.2 mV
+   * - MK2, sink reference
+     - 13.7/3
+     - 0.52 mV
+     - 4.44 mV
+     - 2.3 mV
+   * - MSP and MSN, mean of the pair
+     - 500/1
+     - 0.19 mV
+     - 7.34 mV
+     - 1.4 mV
+   * - MT, tail
+     - 80/1
+     - 0.38 mV
+     - 2.57 mV
+     - 1.0 mV
+   * - MP1, vcasp diode
+     - 0.97/0.35
+     - 18.7 mV
+     - 0.05 mV
+     - 1.0 mV
+   * - MKP and MKN, mean of the pair
+     - 185/3
+     - 0.10 mV
+     - 3.55 mV
+     - 0.4 mV
+   * - MP2, source reference
+     - 16.67/1
+     - 1.43 mV
+     - 0.11 mV
+     - 0.2 mV
+
+Every other device of ``sespa_bias`` shares less than 0.3 mV. Together they
+give 9.2 mV against the 9.5 mV sigma of the 30 samples. MP2 hardly counts,
+because it moves every copy on vpsrc together, as the global change of the
+source current did. MP4, MT1, MP6 and MK2 are single units, each the only
+reference of the tail or the sink current against the sources, and an error in
+that current reaches the common mode over the gm of the steered share, which
+carries under a quarter of the sink.
+
+Both reference branches were therefore widened at their own L, finger width
+and density, with their cascodes scaled alike. Scratch trials with four and
+nine units cut the sigma of samples 1 to 10 from 6.6 mV to 3.1 mV and 2.4 mV,
+and sample 22 from -32.9 mV to -18.3 mV and -13.4 mV. Six units were taken:
+MP4 and MP6 W = 100.02 um, MT1 W = 19.2 um and MK2 W = 82.2 um, each in six
+fingers, with MP5 and MP7 at 338.4 um, MT2 at 38.4 um and MK3 at 105.6 um in
+six fingers. Both branches carry 120 uA instead of 20 uA. The layout script
+draws each as six fingers of the former unit, and DRC and LVS of
+``sespa_bias`` pass, its area growing from 2438 um2 to 5329 um2.
+
+The figures below are from ``signoff sim signoff/sespa.toml BENCH --corner C``
+(extracted core, bias schematic), the spread with ``--samples 10`` and the
+30 samples with ``make mismatch``. Samples 15 and 22 were rerun alone from
+the sample deck with the seed of that sample, which is its number.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - ``settle.cm_error_mv``, samples 1 to 10 at tt
+     - -19.90 to -0.33 mV, sigma 6.58 mV
+     - -9.90 to -1.87 mV, sigma 2.70 mV
+   * - ``settle.cm_error_mv``, samples 15 and 22 at tt
+     - -23.98 mV, -32.87 mV
+     - -12.92 mV, -15.71 mV
+   * - ``settle.cm_error_mv``, 30 samples at tt
+     - -32.87 to 11.09 mV, sigma 9.5 mV
+     - -15.71 to 3.32 mV, sigma 4.2 mV
+   * - ``settle.cm_error_mv`` at tt, ss_cold, ss_hot
+     - -4.76, -10.52, -6.36 mV
+     - -4.55, -7.34, -2.94 mV
+   * - ``settle.error_mv`` at tt, ss_cold, ss_hot
+     - 0.0029, 0.0032, 0.00078 mV
+     - 0.00061, 0.0000049, 0.00077 mV
+   * - ``settle.error_45ns_mv`` at tt, ss_cold, ss_hot
+     - 0.021, 0.013, 0.246 mV
+     - 0.021, 0.015, 0.254 mV
+   * - ``cmfb.pm_deg`` at tt, ss_cold, ss_hot
+     - 106.7, 104.9, 105.6 deg
+     - 104.2, 101.5, 102.8 deg
+   * - ``dcgain.min_db`` at tt
+     - 89.00 dB
+     - 89.00 dB
+   * - ``loop.pm_x1_deg`` at tt
+     - 86.53 deg
+     - 86.53 deg
+   * - ``headroom.min_margin_mv`` at tt
+     - 64.9 mV
+     - 64.9 mV
+   * - ``power.total_mw`` at tt
+     - 2.75 mW
+     - 3.11 mW
+
+Every sample now lies within the project's cm_error row. Of the remaining
+sigma of 4.2 mV, the four references give about 3.7 mV by the shares above,
+and the core's devices and the vcasp diode most of the rest. The nominal
+common mode also moved towards vcm at every corner that was run, by 0.2 mV at
+tt and 3.2 mV to 3.4 mV at ss, which was not traced further.
 
 Model slew from the x1 range
 ----------------------------
