@@ -232,7 +232,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 920 560 0 0 {name=MN1 W=3.2 L=1 nf=1 mult=1 model
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 420 0 0 {name=MN2 W=51.2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 560 0 0 {name=MN3 W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 420 0 0 {name=MN4 W=25.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 100 0 0 {name=MP1 W=0.97 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 100 0 0 {name=MP1 W=0.94 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 920 100 0 0 {name=MP2 W=16.67 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 240 0 0 {name=MP3 W=28.2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 100 0 0 {name=MP4 W=100.02 L=1 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -546,6 +546,29 @@ and the core's devices and the vcasp diode most of the rest. The nominal
 common mode also moved towards vcm at every corner that was run, by 0.2 mV at
 tt and 3.2 mV to 3.4 mV at ss, which was not traced further.
 
+Source headroom after the wider references
+------------------------------------------
+
+The whole sign-off run after the reference change failed the project's
+headroom row at ss_cold: the PMOS sources MSP/MSN kept 49.4 mV at -0.8 V of
+output, against 50.9 mV before (``signoff sim signoff/sespa.toml headroom
+--corner ss_cold``, leaf schematics with the core's extracted wiring, before
+and after). The six-finger tail reference copies its current into the
+25-finger tail more exactly than the single finger did, so the tail carries
+503.2 uA instead of 508.5 uA there. The PMOS cascodes then carry 2.4 uA more,
+their gate-source voltage grows, and the fold nodes sit about 1.5 mV higher
+above the vcasp level that the pcas booster holds on the cascode gates.
+
+MP1, the vcasp diode, was retrimmed from W = 0.97 um to 0.94 um, which lowers
+vcasp and the fold nodes. Over the five corners the least margin is then
+51.3 mV (ff_hot, the ncas booster's sense sinks, which vcasp does not move),
+with 53.3 mV on the sources at ss_cold and 55.1 mV on the cascodes at
+ss_hot. W = 0.92 um gave 55.9 mV on the sources but left the cascodes 51.0 mV
+at ss_hot. The lower fold level costs the crossing ff_hot_lowv, already below
+the row, 3.2 mV on the PMOS cascodes (22.3 mV to 19.1 mV, ``signoff sim
+bench/crossings.toml headroom``). The mismatch report was not rerun after
+the retrim, so its figures are those of W = 0.97 um.
+
 Model slew from the x1 range
 ----------------------------
 

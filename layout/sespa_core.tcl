@@ -39,7 +39,7 @@ array set size {
   bias.MI2   {nfet_01v8_lvt 51.2 0.5 1}
   bias.MN3   {nfet_01v8 1.6 1 1}
   bias.MN4   {nfet_01v8_lvt 25.6 0.5 1}
-  bias.MP1   {pfet_01v8_lvt 0.97 0.35 1}
+  bias.MP1   {pfet_01v8_lvt 0.94 0.35 1}
   bias.MP2   {pfet_01v8 16.67 1 1}
   bias.MP4   {pfet_01v8 100.02 1 6}
   bias.MP3   {pfet_01v8_lvt 28.2 0.35 1}
