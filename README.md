@@ -134,7 +134,7 @@ means that all that failed stands in `signoff/pending`.
 
 CI runs `.ci/run`, which installs what it needs, builds the netlists from the
 schematics and the layout, and calls `make test`. On the sources of this revision the whole CI run took
-@CI_TIME@ of wall time on 8 cores in a fresh clone, and ended with SIGNOFF PASS
+1025 s (17.1 min) of wall time on 8 cores in a fresh clone, and ended with SIGNOFF PASS
 for both configurations. Outside CI, the whole run of `signoff/sespa.toml`
 that made the results table and the datasheet took 16.6 min on 8 cores, two
 of them shared with `make sfdr`, and that of `signoff/sespa_core.toml` 24 s.
