@@ -104,14 +104,9 @@ def spectrum(run, corner):
 
 def staircase(run, corner):
     try:
-        wave = sespa_measure.read_wave(run_file(run, "pixel", corner, "wave.txt"))
-        wave.require(sespa_measure.COLUMNS["samples"])
-        samples = sespa_measure.extract_samples(wave)
+        return plot_staircase.read_samples(run_file(run, "pixel", corner, "wave.txt"))
     except sespa_measure.MeasureError as failure:
         raise PlotError(str(failure)) from None
-    if not samples:
-        raise PlotError(f"{wave.path}: no sample found")
-    return samples
 
 
 def save(figure, out):

@@ -23,6 +23,16 @@ def newest_pixel_wave():
     return max(found, key=os.path.getmtime)
 
 
+def read_samples(path):
+    """The samples of a pixel bench record, at least one."""
+    wave = sespa_measure.read_wave(path)
+    wave.require(sespa_measure.COLUMNS["samples"])
+    samples = sespa_measure.extract_samples(wave)
+    if not samples:
+        raise sespa_measure.MeasureError(f"{wave.path}: no sample found")
+    return samples
+
+
 def plot(samples, full_scale, out):
     figure, axes = plt.subplots(figsize=(4.0, 3.2), dpi=100)
     limit = max(max(abs(sample.target), abs(sample.out)) for sample in samples) * 1.05
@@ -58,17 +68,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        wave = sespa_measure.read_wave(args.wave or newest_pixel_wave())
-        wave.require(sespa_measure.COLUMNS["samples"])
-        samples = sespa_measure.extract_samples(wave)
-        if not samples:
-            raise sespa_measure.MeasureError(f"{wave.path}: no sample found")
+        path = args.wave or newest_pixel_wave()
+        samples = read_samples(path)
     except sespa_measure.MeasureError as error:
         print(f"plot_staircase: {error}", file=sys.stderr)
         return 1
 
     plot(samples, args.full_scale, args.out)
-    print(f"{args.out}: {len(samples)} samples from {wave.path}")
+    print(f"{args.out}: {len(samples)} samples from {path}")
     return 0
 
 
