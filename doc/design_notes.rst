@@ -706,4 +706,16 @@ MN1 at L = 8 um gave settle_model 7.8 mV at tt, but at ff_hot the x1 small
 step strayed 0.165 from one pole and the fit stopped. MN1 at L = 6 um is the
 planted fault (``bias_mirror_length``): the bench fits at all five corners,
 and settle_model reads 1.90 mV (ss_cold) to 7.52 mV (ss_hot), 2.43 mV at tt,
-beyond its 0.8 mV limit everywhere.
+beyond its 0.8 mV limit everywhere. These trials ran on the sources before the
+wider bias references; the fault was caught again by the whole sign-off runs
+of the final sources, whose figures for it were not copied here.
+
+Sign-off run beside a layout build
+----------------------------------
+
+One whole ``signoff run signoff/sespa.toml`` started while ``make sfdr`` was
+building its prerequisites, and every row of the extracted core gave no value
+("there is no file build/layout/sespa_core.mag"), because ``make layout``
+rewrote the layout while signoff read it. The run was repeated alone. A run
+beside it now calls ``tools/linearity_report.py`` directly, after the layout
+is built.
