@@ -58,10 +58,16 @@ settling: netlists layout
 	signoff sim signoff/sespa.toml settle --corner tt
 	python3 tools/plot_settling.py
 
+# one script a cell, all sharing layout/sespa_draw.tcl; device subcells are
+# named from their parameters, so the cells can share build/layout
+DRAWN := sespa_core sespa_bias
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sespa_core.tcl </dev/null
-	@for cell in sespa_core sespa_bias; do \
-		test -s build/layout/$$cell.mag || { echo "magic wrote no build/layout/$$cell.mag" >&2; exit 1; }; \
+	rm -rf build/layout && mkdir -p build
+	@for cell in $(DRAWN); do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/magic_$$cell.log 2>&1 || { cat build/magic_$$cell.log >&2; exit 1; }; \
+		test -s build/layout/$$cell.mag || { cat build/magic_$$cell.log >&2; echo "magic wrote no build/layout/$$cell.mag" >&2; exit 1; }; \
 	done
 
 layout-plot: extract
