@@ -90,7 +90,7 @@ foreach level -0.8 0.8 0
     if $group = 13
       set block = xbias
       set model = nfet_01v8
-      set devices = ( xmi1 xmn1 xmn3 xmk2 xmt1 )
+      set devices = ( xmi1 xmn1 xmn3 xmk1 xmk2 xmt1 )
     end
     if $group = 14
       set block = xbias
@@ -100,7 +100,7 @@ foreach level -0.8 0.8 0
     if $group = 15
       set block = xbias
       set model = nfet_01v8_lvt
-      set devices = ( xmi2 xmn2 xmn4 xmk1 xmk3 xmc1 xmt2 )
+      set devices = ( xmi2 xmn2 xmn4 xmk3 xmc1 xmt2 )
     end
     if $group = 16
       set block = xbias

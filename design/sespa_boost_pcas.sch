@@ -5,15 +5,16 @@ V {}
 S {}
 E {}
 T {Booster for the PMOS cascode gates} -680 -600 0 0 0.5 0.5 {}
-T {40 uA, two source units} -490 -370 0 1 0.15 0.15 {}
-T {40 uA, two source units} 490 -370 0 0 0.15 0.15 {}
-T {gm for 140 MHz into
-the cascode gates at tt} -190 -240 0 0 0.15 0.15 {}
+T {60 uA, three source units} -490 -370 0 1 0.15 0.15 {}
+T {60 uA, three source units} 490 -370 0 0 0.15 0.15 {}
+T {gm for twice the x1
+bandwidth into the
+cascode gates} -190 -240 0 0 0.15 0.15 {}
 T {matches M2} 190 -240 0 1 0.15 0.15 {}
 T {20 uA at half the main
 cascode density, vsd for M4} -490 -130 0 1 0.15 0.15 {}
 T {matches M6} 490 -130 0 0 0.15 0.15 {}
-T {40 uA, W trimmed for
+T {80 uA, W trimmed for
 its vds above the unit} 10 -30 0 0 0.15 0.15 {}
 T {20 uA, four M17 fingers} -490 50 0 1 0.15 0.15 {}
 T {20 uA, four M17 fingers} 490 50 0 0 0.15 0.15 {}
@@ -108,11 +109,11 @@ C {devices/iopin.sym} -80 -60 0 1 {name=p7 lab=vtail}
 C {devices/iopin.sym} -300 -360 0 0 {name=p8 lab=vpsrc}
 C {devices/iopin.sym} -680 -480 0 1 {name=p9 lab=vdd}
 C {devices/iopin.sym} -680 120 0 1 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -20 -60 0 0 {name=M1 W=6.0 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 -270 0 0 {name=M2 W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -270 0 1 {name=M3 W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -460 -400 0 1 {name=M4 W=33.3 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -400 0 0 {name=M5 W=33.3 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -60 0 0 {name=M1 W=12.0 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 -270 0 0 {name=M2 W=24 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -270 0 1 {name=M3 W=24 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -460 -400 0 1 {name=M4 W=50.01 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -400 0 0 {name=M5 W=50.01 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -460 -160 0 1 {name=M6 W=56.4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -160 0 0 {name=M7 W=56.4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -460 20 0 1 {name=M8 W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -5,24 +5,24 @@ start_cell sespa_core
 # matched group under the name of its first device (ota.M1a for the four
 # input devices, ota.MSP for MSP and MSN, cmfb.Mn for every nmos switch)
 array set size {
-  ota.M1a    {nfet_01v8_lvt 40 0.5 2}
+  ota.M1a    {nfet_01v8_lvt 80 0.5 4}
   ota.MT     {nfet_01v8 80 1 25}
   ota.MSP    {pfet_01v8 500 1 30}
   ota.MCP    {pfet_01v8_lvt 480 0.35 8}
   ota.MNP    {nfet_01v8_lvt 300 0.5 10}
   ota.MKP    {nfet_01v8 185 3 13}
   ota.MFP    {nfet_01v8 54 3 4}
-  ncas.M1    {pfet_01v8 48.3 1 3}
+  ncas.M1    {pfet_01v8 96.6 1 6}
   ncas.M2    {pfet_01v8_lvt 32 0.35 1}
-  ncas.M4    {nfet_01v8 34.25 3 2}
+  ncas.M4    {nfet_01v8 54.8 3 4}
   ncas.M6    {nfet_01v8_lvt 17.6 0.5 1}
   ncas.M8    {pfet_01v8 8 0.5 4}
   ncas.M10   {nfet_01v8_lvt 2 0.5 1}
   ncas.M14   {nfet_01v8 3.68 3 1}
   ncas.M16   {pfet_01v8 2 0.5 1}
-  pcas.M1    {nfet_01v8 6.0 1 2}
-  pcas.M2    {nfet_01v8_lvt 20 0.5 1}
-  pcas.M4    {pfet_01v8 33.3 1 2}
+  pcas.M1    {nfet_01v8 12.0 1 4}
+  pcas.M2    {nfet_01v8_lvt 24 0.5 1}
+  pcas.M4    {pfet_01v8 50.01 1 3}
   pcas.M6    {pfet_01v8_lvt 56.4 0.35 1}
   pcas.M8    {nfet_01v8 8 0.5 4}
   pcas.M10   {pfet_01v8_lvt 16 0.35 1}
