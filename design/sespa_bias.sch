@@ -8,9 +8,9 @@ T {wide lvt over MI1, holds it
 in saturation without
 another level} 50 402 0 1 0.2 0.2 {}
 T {20 uA, tail unit} 50 542 0 1 0.2 0.2 {}
-T {trimmed at five corners
-for 50 mV on the sources
-and the pmos cascodes} 710 82 0 0 0.2 0.2 {}
+T {trimmed at the corners and
+the crossings for 50 mV on the
+sources and the pmos cascodes} 710 82 0 0 0.2 0.2 {}
 T {MI2 at half width} 710 402 0 0 0.2 0.2 {}
 T {10 uA into the
 vcasp diode} 710 542 0 0 0.2 0.2 {}
@@ -232,16 +232,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 920 560 0 0 {name=MN1 W=3.2 L=1 nf=1 mult=1 model
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 420 0 0 {name=MN2 W=51.2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 560 0 0 {name=MN3 W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 420 0 0 {name=MN4 W=25.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 100 0 0 {name=MP1 W=0.94 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 920 100 0 0 {name=MP2 W=16.67 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 100 0 0 {name=MP1 W=1.11 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 100 0 0 {name=MP2 W=25.0 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 240 0 0 {name=MP3 W=28.2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 100 0 0 {name=MP4 W=100.02 L=1 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 100 0 0 {name=MP4 W=150 L=1 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 240 0 0 {name=MP5 W=338.4 L=0.35 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 100 0 0 {name=MP6 W=100.02 L=1 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 100 0 0 {name=MP6 W=150 L=1 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 240 0 0 {name=MP7 W=338.4 L=0.35 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=MP8 W=8.33 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=MP8 W=12.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 240 0 0 {name=MP9 W=28.2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 100 0 0 {name=MP10 W=8.33 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 100 0 0 {name=MP10 W=12.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 240 0 0 {name=MP11 W=28.2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 560 0 0 {name=MK1 W=4 L=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2360 560 0 0 {name=MK2 W=82.2 L=3 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -7,7 +7,7 @@ E {}
 T {Booster for the NMOS cascode gates} -680 -600 0 0 0.5 0.5 {}
 T {20 uA, four M17 fingers} -490 -370 0 1 0.15 0.15 {}
 T {20 uA, four M17 fingers} 490 -370 0 0 0.15 0.15 {}
-T {120 uA, six source units
+T {100 uA, five source units
 W trimmed for its vsd} 10 -290 0 0 0.15 0.15 {}
 T {20 uA at main
 cascode density} -490 -170 0 1 0.15 0.15 {}
@@ -17,8 +17,10 @@ T {gm for twice the x1
 bandwidth into the
 cascode gates} -190 -70 0 0 0.15 0.15 {}
 T {matches M2} 190 -70 0 1 0.15 0.15 {}
-T {80 uA, four sink units} -490 70 0 1 0.15 0.15 {}
-T {80 uA, four sink units} 490 70 0 0 0.15 0.15 {}
+T {70 uA, three and a half
+sink units} -490 70 0 1 0.15 0.15 {}
+T {70 uA, three and a half
+sink units} 490 70 0 0 0.15 0.15 {}
 T {reference side} 900 -70 0 0 0.15 0.15 {}
 T {2.5 uA, sized for the
 common-mode phase margin} 1140 -70 0 1 0.15 0.15 {}
@@ -109,11 +111,11 @@ C {devices/iopin.sym} -80 -320 0 1 {name=p7 lab=vpsrc}
 C {devices/iopin.sym} -300 80 0 0 {name=p8 lab=vnsnk}
 C {devices/iopin.sym} -680 -480 0 1 {name=p9 lab=vdd}
 C {devices/iopin.sym} -680 140 0 1 {name=p10 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -20 -320 0 0 {name=M1 W=96.6 L=1 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -320 0 0 {name=M1 W=120.75 L=1 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -100 0 0 {name=M2 W=32 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -100 0 1 {name=M3 W=32 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -460 40 0 1 {name=M4 W=54.8 L=3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 460 40 0 0 {name=M5 W=54.8 L=3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -460 40 0 1 {name=M4 W=47.95 L=3 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 40 0 0 {name=M5 W=47.95 L=3 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -460 -200 0 1 {name=M6 W=17.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 -200 0 0 {name=M7 W=17.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -460 -400 0 1 {name=M8 W=8 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}

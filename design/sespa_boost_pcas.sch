@@ -112,8 +112,8 @@ C {devices/iopin.sym} -680 120 0 1 {name=p10 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -60 0 0 {name=M1 W=12.0 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 -270 0 0 {name=M2 W=24 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -270 0 1 {name=M3 W=24 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -460 -400 0 1 {name=M4 W=50.01 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -400 0 0 {name=M5 W=50.01 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -460 -400 0 1 {name=M4 W=75.0 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -400 0 0 {name=M5 W=75.0 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -460 -160 0 1 {name=M6 W=56.4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -160 0 0 {name=M7 W=56.4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -460 20 0 1 {name=M8 W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -122,8 +122,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1170 -160 0 1 {name=M10 W=16 L=0.35 nf=1 mult
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 870 -160 0 0 {name=M11 W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1530 -160 0 0 {name=M12 W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1830 -160 0 1 {name=M13 W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -300 0 1 {name=M14 W=3.49 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -300 0 0 {name=M15 W=3.49 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -300 0 1 {name=M14 W=5.24 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -300 0 0 {name=M15 W=5.24 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1230 20 0 0 {name=M16 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1650 20 0 0 {name=M17 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} -340 -330 0 0 {name=l1 sig_type=std_logic lab=fp}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {NMOS-input folded-cascode OTA} -760 -700 0 0 0.5 0.5 {}
 T {matches MSP} -570 -450 0 1 0.15 0.15 {}
-T {600 uA in 30 source-unit fingers
-vdsat 0.20 V at ss_hot} 570 -450 0 0 0.15 0.15 {}
+T {600 uA in 30 source units,
+wide for vdsat 0.17 V at ss_hot} 570 -450 0 0 0.15 0.15 {}
 T {matches MCP} -570 -290 0 1 0.15 0.15 {}
 T {lvt for the gate level at cold
 vdsat 0.13 V at ss_hot} 570 -290 0 0 0.15 0.15 {}
@@ -114,8 +114,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -200 0 1 {name=M1b W=80 L=0.5 nf=4 mult=
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -200 0 1 {name=M2a W=80 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -200 0 0 {name=M2b W=80 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -80 0 0 {name=MT W=80 L=1 nf=25 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -480 0 0 {name=MSP W=500 L=1 nf=30 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -540 -480 0 1 {name=MSN W=500 L=1 nf=30 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -480 0 0 {name=MSP W=750 L=1 nf=60 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -540 -480 0 1 {name=MSN W=750 L=1 nf=60 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -320 0 0 {name=MCP W=480 L=0.35 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -540 -320 0 1 {name=MCN W=480 L=0.35 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 -120 0 0 {name=MNP W=300 L=0.5 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}

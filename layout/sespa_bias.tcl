@@ -7,12 +7,12 @@ array set size {
   bias.MI2   {nfet_01v8_lvt 51.2 0.5 1}
   bias.MN3   {nfet_01v8 1.6 1 1}
   bias.MN4   {nfet_01v8_lvt 25.6 0.5 1}
-  bias.MP1   {pfet_01v8_lvt 0.94 0.35 1}
-  bias.MP2   {pfet_01v8 16.67 1 1}
-  bias.MP4   {pfet_01v8 100.02 1 6}
+  bias.MP1   {pfet_01v8_lvt 1.11 0.35 1}
+  bias.MP2   {pfet_01v8 25.0 1 2}
+  bias.MP4   {pfet_01v8 150 1 12}
   bias.MP3   {pfet_01v8_lvt 28.2 0.35 1}
   bias.MP5   {pfet_01v8_lvt 338.4 0.35 6}
-  bias.MP8   {pfet_01v8 8.33 1 1}
+  bias.MP8   {pfet_01v8 12.5 1 1}
   bias.MK1   {nfet_01v8 4 4.5 1}
   bias.MK2   {nfet_01v8 82.2 3 6}
   bias.MK3   {nfet_01v8_lvt 105.6 0.5 6}
@@ -23,7 +23,7 @@ array set size {
 
 set rows {}
 
-# each source unit is a single finger as wide as one of MSP, and the tail and
+# each source unit is two fingers as wide as those of MSP, and the tail and
 # sink references take six. Narrower fingers carry up to a fifth more current
 # per um and move vpsrc, so the reference stands between its copies instead of
 # interleaving.

@@ -7,14 +7,14 @@ start_cell sespa_core
 array set size {
   ota.M1a    {nfet_01v8_lvt 80 0.5 4}
   ota.MT     {nfet_01v8 80 1 25}
-  ota.MSP    {pfet_01v8 500 1 30}
+  ota.MSP    {pfet_01v8 750 1 60}
   ota.MCP    {pfet_01v8_lvt 480 0.35 8}
   ota.MNP    {nfet_01v8_lvt 300 0.5 10}
   ota.MKP    {nfet_01v8 185 3 13}
   ota.MFP    {nfet_01v8 54 3 4}
-  ncas.M1    {pfet_01v8 96.6 1 6}
+  ncas.M1    {pfet_01v8 120.75 1 5}
   ncas.M2    {pfet_01v8_lvt 32 0.35 1}
-  ncas.M4    {nfet_01v8 54.8 3 4}
+  ncas.M4    {nfet_01v8 47.95 3 7}
   ncas.M6    {nfet_01v8_lvt 17.6 0.5 1}
   ncas.M8    {pfet_01v8 8 0.5 4}
   ncas.M10   {nfet_01v8_lvt 2 0.5 1}
@@ -22,11 +22,11 @@ array set size {
   ncas.M16   {pfet_01v8 2 0.5 1}
   pcas.M1    {nfet_01v8 12.0 1 4}
   pcas.M2    {nfet_01v8_lvt 24 0.5 1}
-  pcas.M4    {pfet_01v8 50.01 1 3}
+  pcas.M4    {pfet_01v8 75.0 1 3}
   pcas.M6    {pfet_01v8_lvt 56.4 0.35 1}
   pcas.M8    {nfet_01v8 8 0.5 4}
   pcas.M10   {pfet_01v8_lvt 16 0.35 1}
-  pcas.M14   {pfet_01v8 3.49 1 1}
+  pcas.M14   {pfet_01v8 5.24 1 1}
   pcas.M16   {nfet_01v8 2 0.5 1}
   cmfb.Mn    {nfet_01v8_lvt 1 0.15 1}
   cmfb.Mp    {pfet_01v8_lvt 1 0.35 1}
