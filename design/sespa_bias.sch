@@ -25,7 +25,7 @@ source reference} 1070 542 0 0 0.2 0.2 {}
 T {half a source unit} 1430 82 0 0 0.2 0.2 {}
 T {half the cascode density,
 more vsd for MP10} 1430 222 0 0 0.2 0.2 {}
-T {30 times the pair density,
+T {35 times the pair density,
 sets the tail vds} 1430 542 0 0 0.2 0.2 {}
 T {six source units, matched
 to the sources for the
@@ -232,7 +232,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 920 560 0 0 {name=MN1 W=3.2 L=1 nf=1 mult=1 model
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 420 0 0 {name=MN2 W=51.2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 560 0 0 {name=MN3 W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 420 0 0 {name=MN4 W=25.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 100 0 0 {name=MP1 W=1.11 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 100 0 0 {name=MP1 W=1.16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 920 100 0 0 {name=MP2 W=25.0 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 240 0 0 {name=MP3 W=28.2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 100 0 0 {name=MP4 W=150 L=1 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -248,7 +248,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2360 560 0 0 {name=MK2 W=82.2 L=3 nf=6 mult=1 mod
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 420 0 0 {name=MK3 W=105.6 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 560 0 0 {name=MC1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 560 0 0 {name=MT1 W=19.2 L=1 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 420 0 0 {name=MT2 W=76.8 L=0.5 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 420 0 0 {name=MT2 W=84.48 L=0.5 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 110 420 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 110 560 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 180 475 0 0 {name=l3 lab=im}

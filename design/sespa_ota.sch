@@ -16,7 +16,7 @@ T {vdsat 0.10 V at ss_hot} 570 -90 0 0 0.15 0.15 {}
 T {twin of M1a} -410 -170 0 1 0.15 0.15 {}
 T {matches M1a} 410 -170 0 0 0.15 0.15 {}
 T {wide for noise and offset,
-gm/Id 16.6 at ss_hot, 0.35 pF
+gm/Id 16.9 at ss_hot, 0.39 pF
 of gate a side with its twin} -190 -170 0 0 0.15 0.15 {}
 T {matches M1a} 190 -170 0 1 0.15 0.15 {}
 T {500 uA, 25 fingers
@@ -109,10 +109,10 @@ C {devices/iopin.sym} -300 190 0 0 {name=p14 lab=vnsnk}
 C {devices/iopin.sym} -300 40 0 0 {name=p15 lab=vcmfb}
 C {devices/iopin.sym} -760 -560 0 1 {name=p16 lab=vdd}
 C {devices/iopin.sym} -760 240 0 1 {name=p17 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 -200 0 0 {name=M1a W=80 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -200 0 1 {name=M1b W=80 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -200 0 1 {name=M2a W=80 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -200 0 0 {name=M2b W=80 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 -200 0 0 {name=M1a W=88 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -200 0 1 {name=M1b W=88 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -200 0 1 {name=M2a W=88 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -200 0 0 {name=M2b W=88 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -80 0 0 {name=MT W=80 L=1 nf=25 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -480 0 0 {name=MSP W=750 L=1 nf=60 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -540 -480 0 1 {name=MSN W=750 L=1 nf=60 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -7,7 +7,7 @@ array set size {
   bias.MI2   {nfet_01v8_lvt 51.2 0.5 1}
   bias.MN3   {nfet_01v8 1.6 1 1}
   bias.MN4   {nfet_01v8_lvt 25.6 0.5 1}
-  bias.MP1   {pfet_01v8_lvt 1.11 0.35 1}
+  bias.MP1   {pfet_01v8_lvt 1.16 0.35 1}
   bias.MP2   {pfet_01v8 25.0 1 2}
   bias.MP4   {pfet_01v8 150 1 12}
   bias.MP3   {pfet_01v8_lvt 28.2 0.35 1}
@@ -18,7 +18,7 @@ array set size {
   bias.MK3   {nfet_01v8_lvt 105.6 0.5 6}
   bias.MC1   {nfet_01v8_lvt 0.42 1 1}
   bias.MT1   {nfet_01v8 19.2 1 6}
-  bias.MT2   {nfet_01v8_lvt 76.8 0.5 12}
+  bias.MT2   {nfet_01v8_lvt 84.48 0.5 12}
 }
 
 set rows {}

@@ -5,7 +5,7 @@ start_cell sespa_core
 # matched group under the name of its first device (ota.M1a for the four
 # input devices, ota.MSP for MSP and MSN, cmfb.Mn for every nmos switch)
 array set size {
-  ota.M1a    {nfet_01v8_lvt 80 0.5 4}
+  ota.M1a    {nfet_01v8_lvt 88 0.5 8}
   ota.MT     {nfet_01v8 80 1 25}
   ota.MSP    {pfet_01v8 750 1 60}
   ota.MCP    {pfet_01v8_lvt 480 0.35 8}
