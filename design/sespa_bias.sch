@@ -25,7 +25,7 @@ source reference} 1070 542 0 0 0.2 0.2 {}
 T {half a source unit} 1430 82 0 0 0.2 0.2 {}
 T {half the cascode density,
 more vsd for MP10} 1430 222 0 0 0.2 0.2 {}
-T {35 times the pair density,
+T {30 times the pair density,
 sets the tail vds} 1430 542 0 0 0.2 0.2 {}
 T {six source units, matched
 to the sources for the
@@ -243,12 +243,12 @@ C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=MP8 W=12.5 L=1 nf=1 mult=1 mod
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 240 0 0 {name=MP9 W=28.2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 100 0 0 {name=MP10 W=12.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 240 0 0 {name=MP11 W=28.2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 560 0 0 {name=MK1 W=4 L=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 560 0 0 {name=MK2 W=82.2 L=3 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 560 0 0 {name=MK1 W=4 L=4.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 560 0 0 {name=MK2 W=74.79 L=3 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 420 0 0 {name=MK3 W=105.6 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 560 0 0 {name=MC1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 560 0 0 {name=MT1 W=19.2 L=1 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 420 0 0 {name=MT2 W=84.48 L=0.5 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 420 0 0 {name=MT2 W=76.8 L=0.5 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 110 420 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 110 560 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 180 475 0 0 {name=l3 lab=im}

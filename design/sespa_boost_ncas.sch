@@ -114,8 +114,8 @@ C {devices/iopin.sym} -680 140 0 1 {name=p10 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -320 0 0 {name=M1 W=120.75 L=1 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -100 0 0 {name=M2 W=32 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -100 0 1 {name=M3 W=32 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -460 40 0 1 {name=M4 W=47.95 L=3 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 460 40 0 0 {name=M5 W=47.95 L=3 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -460 40 0 1 {name=M4 W=43.61 L=3 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 40 0 0 {name=M5 W=43.61 L=3 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -460 -200 0 1 {name=M6 W=17.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 -200 0 0 {name=M7 W=17.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -460 -400 0 1 {name=M8 W=8 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -124,8 +124,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1170 -100 0 1 {name=M10 W=2 L=0.5 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 870 -100 0 0 {name=M11 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1530 -100 0 0 {name=M12 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1830 -100 0 1 {name=M13 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 40 0 1 {name=M14 W=3.68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 40 0 0 {name=M15 W=3.68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 40 0 1 {name=M14 W=3.35 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 40 0 0 {name=M15 W=3.35 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1230 -280 0 0 {name=M16 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1650 -280 0 0 {name=M17 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 160 -360 0 1 {name=l1 sig_type=std_logic lab=load}

@@ -16,14 +16,15 @@ T {vdsat 0.10 V at ss_hot} 570 -90 0 0 0.15 0.15 {}
 T {twin of M1a} -410 -170 0 1 0.15 0.15 {}
 T {matches M1a} 410 -170 0 0 0.15 0.15 {}
 T {wide for noise and offset,
-gm/Id 16.9 at ss_hot, 0.39 pF
+gm/Id 16.6 at ss_hot, 0.35 pF
 of gate a side with its twin} -190 -170 0 0 0.15 0.15 {}
 T {matches M1a} 190 -170 0 1 0.15 0.15 {}
 T {500 uA, 25 fingers
 of the tail unit} 10 -50 0 0 0.15 0.15 {}
 T {matches MKP} -570 110 0 1 0.15 0.15 {}
-T {fixed share
-L=3 for flicker} 570 110 0 0 0.15 0.15 {}
+T {fixed share, L=3 for flicker,
+vdsat 0.21 V at ss_hot so
+its thermal noise stays low} 570 110 0 0 0.15 0.15 {}
 T {matches MFP} -350 110 0 0 0.15 0.15 {}
 T {steered by the CMFB
 about a fifth of the sink} 350 110 0 1 0.15 0.15 {}
@@ -109,10 +110,10 @@ C {devices/iopin.sym} -300 190 0 0 {name=p14 lab=vnsnk}
 C {devices/iopin.sym} -300 40 0 0 {name=p15 lab=vcmfb}
 C {devices/iopin.sym} -760 -560 0 1 {name=p16 lab=vdd}
 C {devices/iopin.sym} -760 240 0 1 {name=p17 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 -200 0 0 {name=M1a W=88 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -200 0 1 {name=M1b W=88 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -200 0 1 {name=M2a W=88 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -200 0 0 {name=M2b W=88 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 -200 0 0 {name=M1a W=80 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -200 0 1 {name=M1b W=80 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -200 0 1 {name=M2a W=80 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -200 0 0 {name=M2b W=80 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -80 0 0 {name=MT W=80 L=1 nf=25 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -480 0 0 {name=MSP W=750 L=1 nf=60 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -540 -480 0 1 {name=MSN W=750 L=1 nf=60 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -120,10 +121,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -320 0 0 {name=MCP W=480 L=0.35 nf=8 mult
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -540 -320 0 1 {name=MCN W=480 L=0.35 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 -120 0 0 {name=MNP W=300 L=0.5 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -540 -120 0 1 {name=MNN W=300 L=0.5 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 540 80 0 0 {name=MKP W=185 L=3 nf=13 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -540 80 0 1 {name=MKN W=185 L=3 nf=13 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 380 80 0 0 {name=MFP W=54 L=3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -380 80 0 1 {name=MFN W=54 L=3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 80 0 0 {name=MKP W=168.35 L=3 nf=13 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -540 80 0 1 {name=MKN W=168.35 L=3 nf=13 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 80 0 0 {name=MFP W=49.14 L=3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -380 80 0 1 {name=MFN W=49.14 L=3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -660 -320 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 -320 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -660 -120 0 0 {name=l3 sig_type=std_logic lab=vss}

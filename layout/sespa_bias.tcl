@@ -13,12 +13,12 @@ array set size {
   bias.MP3   {pfet_01v8_lvt 28.2 0.35 1}
   bias.MP5   {pfet_01v8_lvt 338.4 0.35 6}
   bias.MP8   {pfet_01v8 12.5 1 1}
-  bias.MK1   {nfet_01v8 4 4.5 1}
-  bias.MK2   {nfet_01v8 82.2 3 6}
+  bias.MK1   {nfet_01v8 4 4.8 1}
+  bias.MK2   {nfet_01v8 74.79 3 6}
   bias.MK3   {nfet_01v8_lvt 105.6 0.5 6}
   bias.MC1   {nfet_01v8_lvt 0.42 1 1}
   bias.MT1   {nfet_01v8 19.2 1 6}
-  bias.MT2   {nfet_01v8_lvt 84.48 0.5 12}
+  bias.MT2   {nfet_01v8_lvt 76.8 0.5 12}
 }
 
 set rows {}

@@ -5,20 +5,20 @@ start_cell sespa_core
 # matched group under the name of its first device (ota.M1a for the four
 # input devices, ota.MSP for MSP and MSN, cmfb.Mn for every nmos switch)
 array set size {
-  ota.M1a    {nfet_01v8_lvt 88 0.5 8}
+  ota.M1a    {nfet_01v8_lvt 80 0.5 4}
   ota.MT     {nfet_01v8 80 1 25}
   ota.MSP    {pfet_01v8 750 1 60}
   ota.MCP    {pfet_01v8_lvt 480 0.35 8}
   ota.MNP    {nfet_01v8_lvt 300 0.5 10}
-  ota.MKP    {nfet_01v8 185 3 13}
-  ota.MFP    {nfet_01v8 54 3 4}
+  ota.MKP    {nfet_01v8 168.35 3 13}
+  ota.MFP    {nfet_01v8 49.14 3 4}
   ncas.M1    {pfet_01v8 120.75 1 5}
   ncas.M2    {pfet_01v8_lvt 32 0.35 1}
-  ncas.M4    {nfet_01v8 47.95 3 7}
+  ncas.M4    {nfet_01v8 43.61 3 7}
   ncas.M6    {nfet_01v8_lvt 17.6 0.5 1}
   ncas.M8    {pfet_01v8 8 0.5 4}
   ncas.M10   {nfet_01v8_lvt 2 0.5 1}
-  ncas.M14   {nfet_01v8 3.68 3 1}
+  ncas.M14   {nfet_01v8 3.35 3 1}
   ncas.M16   {pfet_01v8 2 0.5 1}
   pcas.M1    {nfet_01v8 12.0 1 4}
   pcas.M2    {nfet_01v8_lvt 24 0.5 1}
