@@ -1,19 +1,17 @@
-sespa device headroom at the output extremes and mid-scale, and device noise, x4 range, amplifying phase
+sespa device headroom at the output extremes and mid-scale, x4 range, amplifying phase
 .param range4=1
 .include bench/parts/sespa_leaves.spice
 .include bench/parts/adc_model.spice
 .include bench/parts/ac_setup.spice
 
 * Device probes need the leaf schematics, so this bench never runs on the
-* drawn core. It also prints each device's share of the input noise, which
-* the noise bench cannot, since that one runs on the drawn core.
+* drawn leaves.
 xdut vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias sump sumn vcmfb vdd 0 sespa_loops_leaves
 
 .control
 if $op_found = 1
 echo "level device id vds vdsat" > headroom.txt
 
-* mid-scale last, for the noise shares
 foreach level -0.8 0.8 0
   .include bench/parts/op_level.spice
   if $settled = 0
@@ -116,36 +114,6 @@ foreach level -0.8 0.8 0
   end
 end
 
-* share of each ota and booster input device in the input noise at 1 MHz
-if $settled = 1
-  alter @v.xdut.vdmp[acmag] = 1
-  noise v(voutp,voutn) v.xdut.vdmp lin 1 1meg 1meg 1
-  let gain = onoise_spectrum/inoise_spectrum
-  let density = inoise_spectrum*1e9
-  echo "input noise at 1 MHz: $&density nV/rtHz"
-  foreach device xm1a xm1b xm2a xm2b xmnp xmnn
-    let share = onoise.m.xdut.xcore.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt/gain*1e9
-    echo "noise of ota $device: $&share nV/rtHz"
-  end
-  foreach device xmt xmkp xmkn xmfp xmfn
-    let share = onoise.m.xdut.xcore.xota.{$device}.msky130_fd_pr__nfet_01v8/gain*1e9
-    echo "noise of ota $device: $&share nV/rtHz"
-  end
-  foreach device xmsp xmsn
-    let share = onoise.m.xdut.xcore.xota.{$device}.msky130_fd_pr__pfet_01v8/gain*1e9
-    echo "noise of ota $device: $&share nV/rtHz"
-  end
-  foreach device xmcp xmcn
-    let share = onoise.m.xdut.xcore.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt/gain*1e9
-    echo "noise of ota $device: $&share nV/rtHz"
-  end
-  foreach device xm2 xm3
-    let share = onoise.m.xdut.xcore.xboostn.{$device}.msky130_fd_pr__pfet_01v8_lvt/gain*1e9
-    echo "noise of ncas booster $device: $&share nV/rtHz"
-    let share = onoise.m.xdut.xcore.xboostp.{$device}.msky130_fd_pr__nfet_01v8_lvt/gain*1e9
-    echo "noise of pcas booster $device: $&share nV/rtHz"
-  end
-end
 end
 .endc
 .end

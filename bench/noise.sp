@@ -23,6 +23,7 @@ set temperature = "$&celsius"
 noise v(voutp,voutn) v.xdut.vdmp lin 1 1meg 1meg 1
 let density = inoise_spectrum
 set density_value = "$&density"
+print all > noise_devices.txt
 
 * integrated output noise of the amplifying phase
 noise v(voutp,voutn) v.xdut.vdmp dec 20 1k 10g

@@ -1,5 +1,6 @@
 sespa x4 offset, inputs shorted
 .include spice/sespa.spice
+.include bench/parts/sespa_top_wires.spice
 .include bench/parts/clocks.spice
 .include bench/parts/adc_model.spice
 
@@ -21,6 +22,7 @@ rinp drive vinp {rin}
 rinn drive vinn {rin}
 
 xdut vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias vdd 0 sespa
+xwires xdut.sump xdut.sumn 0 sespa_top_wires
 xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 
 .include bench/parts/cmfb_start.spice

@@ -1,5 +1,6 @@
 sespa pixel staircase in both ranges
 .include spice/sespa.spice
+.include bench/parts/sespa_top_wires.spice
 .include bench/parts/clocks.spice
 .include bench/parts/adc_model.spice
 .include bench/parts/pixel_model.spice
@@ -41,6 +42,7 @@ vdriven drive_n 0 pwl(0 1.453 150n 1.453 152n 1.556 350n 1.556 352n 1.527
 + 3750n 1.653 3752n 1.740 3950n 1.740 3952n 1.826)
 
 xdut vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias vdd 0 sespa
+xwires xdut.sump xdut.sumn 0 sespa_top_wires
 xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 
 .include bench/parts/cmfb_start.spice

@@ -1,5 +1,6 @@
 sespa x4 supply power at 5 MS/s
 .include spice/sespa.spice
+.include bench/parts/sespa_top_wires.spice
 .include bench/parts/clocks.spice
 .include bench/parts/adc_model.spice
 
@@ -28,6 +29,7 @@ rinp drive_p vinp {rin}
 rinn drive_n vinn {rin}
 
 xdut vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias vdd 0 sespa
+xwires xdut.sump xdut.sumn 0 sespa_top_wires
 xadc voutp voutn holdp holdn phi2 vdd_adc 0 sespa_adc_model
 
 .include bench/parts/cmfb_start.spice

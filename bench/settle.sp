@@ -1,5 +1,6 @@
 sespa x4 settling, -0.8 V to +0.8 V output step
 .include spice/sespa.spice
+.include bench/parts/sespa_top_wires.spice
 .include bench/parts/clocks.spice
 .include bench/parts/adc_model.spice
 
@@ -26,6 +27,7 @@ rinp drive_p vinp {rin}
 rinn drive_n vinn {rin}
 
 xdut vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias vdd 0 sespa
+xwires xdut.sump xdut.sumn 0 sespa_top_wires
 xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 
 .include bench/parts/cmfb_start.spice
@@ -34,7 +36,7 @@ xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 set num_threads=1
 if $start_found = 1
   save v(vinp) v(vinn) v(voutp) v(voutn) v(vcm) v(phi1) v(phi2) v(gain4) v(vdd)
-  save v(xdut.sump) v(xdut.sumn) v(xdut.vcmfb)
+  save v(xdut.sump) v(xdut.sumn) v(xdut.vcmfb) v(xdut.xcore.xota_tail)
   tran 0.1n 3400n 0 0.2n
 
   let ind = v(vinp) - v(vinn)
@@ -54,6 +56,10 @@ if $start_found = 1
   meas tran op_sump find v(xdut.sump) at=at
   meas tran op_sumn find v(xdut.sumn) at=at
   meas tran op_sink_gate find v(xdut.vcmfb) at=at
+
+  * The ota tail by its name in the extracted core, xota_tail, because
+  * signoff passes a probe two levels below the drawn cell on unchanged.
+  meas tran op_tail find v(xdut.xcore.xota_tail) at=at
 end
 .endc
 

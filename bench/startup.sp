@@ -1,5 +1,6 @@
 sespa start-up with the clocks running
 .include spice/sespa.spice
+.include bench/parts/sespa_top_wires.spice
 .include bench/parts/clocks.spice
 .include bench/parts/adc_model.spice
 
@@ -28,6 +29,7 @@ rinp drive_p vinp {rin}
 rinn drive_n vinn {rin}
 
 xdut vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias vdd 0 sespa
+xwires xdut.sump xdut.sumn 0 sespa_top_wires
 xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 
 .ic v(xdut.vcmfb)={vcmfb_start}

@@ -75,7 +75,7 @@ so and the item stands in ``signoff/pending``.
      - Each floating node gets its level through 100 GOhm from a bench
        source, bounded searches set the levels, and small-signal figures are
        read at 100 Hz and above. The searches and resistors were replaced by
-       DC servos (R22).
+       DC servos (R7 revised).
      - ``bench/parts/ac_setup.spice`` prints the operating point of
        the DC and AC benches at every corner; ``bench/parts/cmfb_start.spice``
        searches the CMFB level that every transient starts from at its own
@@ -217,7 +217,7 @@ whose fix is not built yet says so, and its item stands in
      - The netlists that xschem writes from the new schematics equal the old
        ones line for line, and ``signoff extract`` of the core reports an LVS
        match.
-   * - R22
+   * - R7 revised
      - The operating-point searches of R7 (alternating Illinois searches of
        the input offset and the CMFB level) find no root under mismatch, so
        dcgain gives no figure for 3 of the first 14 samples at tt.

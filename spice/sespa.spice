@@ -8,8 +8,4 @@ xphases phi1 phi2 gain4 p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss 
 xgain vinp vinn sump sumn voutp voutn vcm vcmi p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss sespa_gain
 * the cmfb output and the ota's common-mode control are joined here, outside the core
 xcore sumn sump voutp voutn vcmfb vcmfb vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vdd vss sespa_core
-
-* estimated wiring of the upper level
-csump sump vss 30f
-csumn sumn vss 30f
 .ends sespa

@@ -10,8 +10,9 @@ LEAVES = os.path.join(ROOT, "bench", "parts", "sespa_leaves.spice")
 TOP = os.path.join(ROOT, "spice", "sespa.spice")
 CORE = os.path.join(ROOT, "spice", "sespa_core.spice")
 
-# the drawn core's wiring, which only the leaf assembly carries
-WIRES = "sespa_core_wires"
+# wiring estimates that the assemblies carry and the product netlists do not:
+# the drawn core's, in the leaf assembly, and the one between the leaves
+WIRES = {"sespa_core_wires", "sespa_top_wires"}
 AC_GROUND_MAX = 1e-17
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
@@ -121,9 +122,9 @@ def differences(product, assembly, cells=None):
     """What keeps an assembly, less its probes, from equalling the product subcircuit."""
     cells = cells or {}
     product_ports, product_elements = product
-    product_elements = [element for element in product_elements if element.cell != WIRES]
+    product_elements = [element for element in product_elements if element.cell not in WIRES]
     shown, members, assembly_elements = without_probes(*assembly)
-    assembly_elements = [element for element in assembly_elements if element.cell != WIRES]
+    assembly_elements = [element for element in assembly_elements if element.cell not in WIRES]
 
     found = []
     named = {element.name: element for element in assembly_elements}
@@ -178,7 +179,7 @@ def test_top_around_the_leaves_equals_the_top_level():
 
 def test_core_without_wiring_is_compared_too():
     ports, elements = subcircuits(CORE)["sespa_core"]
-    drawn = (ports, [element for element in elements if element.cell != WIRES])
+    drawn = (ports, [element for element in elements if element.cell not in WIRES])
     assert len(drawn[1]) == 4
     assert differences(drawn, subcircuits(LEAVES)["sespa_core_leaves"]) == []
 
@@ -203,8 +204,15 @@ def test_probe_left_live_is_found():
 def test_missing_instance_is_found():
     product = subcircuits(TOP)["sespa"]
     ports, elements = subcircuits(LOOPS)["sespa_loops"]
-    kept = [element for element in elements if element.name != "csumn"]
-    assert differences(product, (ports, kept)) == ["csumn: missing"]
+    kept = [element for element in elements if element.name != "xbias"]
+    assert differences(product, (ports, kept))[0] == "xbias: missing"
+
+
+def test_top_level_holds_no_ideal_element():
+    ports, elements = subcircuits(TOP)["sespa"]
+    assert elements
+    assert all(element.kind == "x" for element in elements), \
+        [element.name for element in elements if element.kind != "x"]
 
 
 def test_garbled_netlist_fails(tmp_path):

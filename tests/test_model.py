@@ -254,6 +254,26 @@ def tone(count, cycles, harmonics):
     return record
 
 
+def test_relative_agreement_known():
+    model = {"30ns": 0.8e-3, "45ns": 25e-6}
+    transistors = {"30ns": 1.0e-3, "45ns": 20e-6}
+    found = fit.relative_agreement(model, transistors, ("30ns", "45ns"))
+    assert found["30ns"] == pytest.approx(20.0)
+    assert found["45ns"] == pytest.approx(25.0)
+
+
+def test_relative_agreement_is_taken_on_the_transistors():
+    found = fit.relative_agreement({"30ns": 2e-3}, {"30ns": 1e-3}, ("30ns",))
+    swapped = fit.relative_agreement({"30ns": 1e-3}, {"30ns": 2e-3}, ("30ns",))
+    assert (found["30ns"], swapped["30ns"]) == (pytest.approx(100.0), pytest.approx(50.0))
+
+
+@pytest.mark.parametrize("transistors", [{"30ns": 0.0}, {}])
+def test_relative_agreement_needs_a_transistor_error(transistors):
+    with pytest.raises(fit.FitError):
+        fit.relative_agreement({"30ns": 1e-3}, transistors, ("30ns",))
+
+
 def test_sfdr_known_third_harmonic():
     value, spur = fit.sfdr(tone(1024, 101, {3: 0.8e-3}), 101)
     assert value == pytest.approx(60.0, abs=1e-6)

@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -7,12 +8,19 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOOL = os.path.join(ROOT, "tools", "sespa_noise.py")
+CASES = os.path.join(ROOT, "tests", "cases", "noise")
 HEADER = "celsius density output_rms reset_rms\n"
+GOOD = HEADER + "27 7.85e-09 3.2e-4 8e-5\n"
 
 
-def run(folder, text):
+def run(folder, text, devices=None, cells=None):
     if text is not None:
         (folder / "noise.txt").write_text(text)
+    for name, given in (("noise_devices.txt", devices), ("cells.spice", cells)):
+        if given is None:
+            shutil.copy(os.path.join(CASES, name), folder / name)
+        elif given is not False:
+            (folder / name).write_text(given)
     result = subprocess.run([sys.executable, TOOL], capture_output=True, text=True,
                             env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     found = {}
@@ -67,5 +75,49 @@ def test_each_share_moves_its_own_figure(tmp_path):
 ])
 def test_bad_noise_file_fails(tmp_path, text):
     result, found = run(tmp_path, text)
+    assert result.returncode != 0
+    assert not found
+
+
+def share_lines(result):
+    return [line for line in result.stdout.splitlines() if "of the noise power" in line]
+
+
+def test_largest_shares_known_answer(tmp_path):
+    # 0.4 and 0.3 uV of 0.5 uV total: 64 % and 36 % of the power
+    result, _ = run(tmp_path, GOOD)
+    assert result.returncode == 0, result.stderr
+    lines = share_lines(result)
+    assert "64.0 %" in lines[0] and "sespa_core X7 (extracted)" in lines[0]
+    assert "36.0 %" in lines[1] and "d=fnp g=inp s=tail" in lines[1]
+    assert "w=20 l=0.5" in lines[1]
+    assert "sespa_bias xmp2 (schematic)" in lines[2]
+    # parts of a device (.id, .1overf) and of a resistor (_thermal) are not devices
+    assert len(lines) == 4
+
+
+def test_largest_share_first_in_either_order(tmp_path):
+    swapped = open(os.path.join(CASES, "noise_devices.txt")).read()
+    swapped = swapped.replace("x3.", "x9.").replace("x7.", "x3.").replace("x9.", "x7.")
+    result, _ = run(tmp_path, GOOD, devices=swapped)
+    lines = share_lines(result)
+    assert "64.0 %" in lines[0] and "X3 (extracted)" in lines[0]
+
+
+@pytest.mark.parametrize("devices", [
+    False,
+    "onoise_spectrum = 5e-07\n",
+    "onoise.m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8_lvt = 3e-07\n",
+    "onoise_spectrum = 5e-07\nonoise.m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8_lvt = 3e-O7\n",
+    "onoise_spectrum = 5e-07\nonoise.m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8_lvt\n",
+])
+def test_bad_device_noise_fails(tmp_path, devices):
+    result, found = run(tmp_path, GOOD, devices=devices)
+    assert result.returncode != 0
+    assert not found
+
+
+def test_missing_netlists_fail(tmp_path):
+    result, found = run(tmp_path, GOOD, cells=False)
     assert result.returncode != 0
     assert not found

@@ -91,7 +91,9 @@ def test_missing_limits_file_fails(tmp_path):
 
 def test_locked_config_names_exist():
     assert (sweep_report.ROOT / sweep_report.LOCKED_CONFIG).is_file()
-    assert (sweep_report.ROOT / sweep_report.CROSSING_CONFIG).is_file()
+    assert (sweep_report.ROOT / sweep_report.CROSSING_CORNERS).is_file()
+    for config in sweep_report.CROSSING_BENCHES.values():
+        assert (sweep_report.ROOT / config).is_file()
 
 
 def test_spread_of_equal_samples_is_one_value():

@@ -1,7 +1,8 @@
-"""Draw doc/layout.png from the extracted GDS of sespa_core (run with $PYTHON_EXE)."""
+"""Draw doc/layout.png from the extracted GDS of every drawn cell (run with $PYTHON_EXE)."""
 import argparse
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
@@ -20,18 +21,47 @@ LAYERS = [
     ("metal4", 71, 20, 0x806040),
 ]
 
+CELLS = ["sespa_core", "sespa_bias", "sespa_gain", "sespa_phases"]
+GAP = 10.0
+
+
+def side_by_side(paths):
+    """One layout with each cell's top placed left to right, bottoms aligned, in um."""
+    combined = db.Layout()
+    combined.dbu = 0.005
+    top = combined.create_cell("sheet")
+    x = 0.0
+    for path in paths:
+        source = db.Layout()
+        source.read(path)
+        cell = combined.create_cell(source.top_cell().name)
+        cell.copy_tree(source.top_cell())
+        box = cell.dbbox()
+        # the core is a tall stack of rows, so every cell is shown lying on its side
+        turn = db.DCplxTrans(1, 90, False, 0, 0)
+        turned = box.transformed(turn)
+        place = db.DCplxTrans(1, 0, False, x - turned.left, -turned.bottom) * turn
+        top.insert(db.DCellInstArray(cell.cell_index(), place))
+        x += turned.width() + GAP
+    return combined
+
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/extracted/sespa_core.gds")
+    parser.add_argument("--gds", nargs="+",
+                        default=[f"build/extracted/{cell}.gds" for cell in CELLS])
     parser.add_argument("--out", default="doc/layout.png")
-    parser.add_argument("--size", type=int, default=1400, help="pixels along the longer side")
+    parser.add_argument("--size", type=int, default=1600, help="pixels along the longer side")
     args = parser.parse_args()
-    if not os.path.isfile(args.gds):
-        sys.exit(f"no layout at {args.gds}; run signoff extract signoff/sespa_core.toml sespa_core")
+    missing = [path for path in args.gds if not os.path.isfile(path)]
+    if missing:
+        sys.exit(f"no layout at {', '.join(missing)}; run make extract")
 
-    view = lay.LayoutView()
-    view.load_layout(args.gds, True)
+    with tempfile.TemporaryDirectory() as folder:
+        sheet = os.path.join(folder, "sheet.gds")
+        side_by_side(args.gds).write(sheet)
+        view = lay.LayoutView()
+        view.load_layout(sheet, True)
     view.max_hier()
     view.clear_layers()
     for name, layer, datatype, colour in LAYERS:
@@ -46,10 +76,7 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    # the core is a tall stack of rows, so it is shown lying on its side
-    layout = view.active_cellview().layout()
-    layout.transform(db.ICplxTrans(1, 90, False, 0, 0))
-    box = layout.top_cell().dbbox().enlarged(1.0, 1.0)
+    box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
     scale = args.size / max(box.width(), box.height())
     width, height = int(box.width() * scale), int(box.height() * scale)
     view.resize(width, height)

@@ -11,6 +11,8 @@ from dataclasses import dataclass
 import numpy as np
 
 SETTLE_INSTANTS = {"error_mv": 80e-9, "error_45ns_mv": 45e-9}
+TAIL_WINDOW = (60e-9, 200e-9)
+TAIL_POINTS = 20
 FINAL_HOLD = 1e-6
 OUTPUT_LEAD = 1e-9
 RANGE_MARGIN = 1e-3
@@ -142,6 +144,24 @@ def step_phase(wave, phase):
         raise MeasureError(f"phi2p phase {phase} is held {(end - start) * 1e9:.1f} ns, "
                            f"at least {FINAL_HOLD * 1e9:.0f} ns is needed for the final value")
     return start, end, wave.at("outd", end - OUTPUT_LEAD)
+
+
+def settle_tail(wave, start, final, window=TAIL_WINDOW):
+    """Time constant and size of what is left after the fast settling, by a
+    straight-line fit of the log of the error over window after the phase start."""
+    inside = (wave.time >= start + window[0]) & (wave.time <= start + window[1])
+    time = wave.time[inside] - start
+    error = wave.column("outd")[inside] - final
+    if time.size < TAIL_POINTS:
+        raise MeasureError(f"{time.size} samples between {window[0] * 1e9:.0f} and "
+                           f"{window[1] * 1e9:.0f} ns, too few for the tail")
+    if np.any(error == 0) or np.any(np.sign(error) != np.sign(error[0])):
+        raise MeasureError("the error changes sign in the tail, so it is no single pole")
+    slope, intercept = np.polyfit(time, np.log(np.abs(error)), 1)
+    if slope >= 0:
+        raise MeasureError("the error does not decay in the tail")
+    tau = -1 / slope
+    return tau, float(np.sign(error[0]) * math.exp(intercept - window[0] / tau))
 
 
 def settle(wave, phase):
@@ -332,6 +352,13 @@ def main(argv=None):
         if args.command == "settle":
             figures = settle(wave, args.phase)
             details = common_mode_details(wave)
+            start, _, final = step_phase(wave, args.phase)
+            try:
+                tau, size = settle_tail(wave, start, final)
+                figures["tail_tau_ns"] = tau * 1e9
+                figures["tail_60ns_uv"] = size * 1e6
+            except MeasureError as error:
+                details.append(f"# tail not fitted: {error}")
         elif args.command == "samples":
             wave.require(args.nodes)
             samples = extract_samples(wave, args.start)

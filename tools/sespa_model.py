@@ -39,13 +39,16 @@ STEP_INPUTS = (-0.2, 0.2)
 STEP_HOLD = 1000.0
 # the row's instant first, then those that still tell the two apart
 INSTANTS = {"80ns": 80e-9, "20ns": 20e-9, "30ns": 30e-9, "45ns": 45e-9}
+# instants where the step is still settling, judged relative to the transistors
+RELATIVE_INSTANTS = ("30ns", "45ns")
 
 # phases of bench/model_steps.sp, counted from 0
-X4_SMALL = (4, 5, 6)
-X1_SMALL = (7, 8, 9)
-X1_LARGE = 11
-X4_LOW, X4_HIGH = 13, 15
-STEPS_PHASES = 16
+X4_LARGE = 4
+X4_SMALL = (6, 7, 8)
+X1_SMALL = (9, 10, 11)
+X1_LARGE = 13
+X4_LOW, X4_HIGH = 15, 17
+STEPS_PHASES = 18
 
 # sine of the sfdr row: x4, 1.6 Vpp differential output
 GAIN_X4 = 4
@@ -172,7 +175,7 @@ def fit_terms(levels_path, loop_path, steps_path):
     phases = fit.amplifying_phases(steps)
     if len(phases) != STEPS_PHASES:
         raise BenchError(f"{steps_path}: {len(phases)} phi2 phases, {STEPS_PHASES} expected")
-    ranges = {index: phases[index].x4 for index in (*X4_SMALL, X4_LOW, X4_HIGH)}
+    ranges = {index: phases[index].x4 for index in (X4_LARGE, *X4_SMALL, X4_LOW, X4_HIGH)}
     ranges.update({index: not phases[index].x4 for index in (*X1_SMALL, X1_LARGE)})
     wrong = [index for index, right in ranges.items() if not right]
     if wrong:
@@ -200,8 +203,11 @@ def fit_terms(levels_path, loop_path, steps_path):
     terms["SLEW_X1"] = fit.slew_rate(phases[X1_LARGE], terms["TAU_X1"], terms["DELAY_X1"],
                                      target(X1_LARGE, GAIN_X1))
 
-    tail = phases[X4_SMALL[0]]
-    x4_step = tail.final - terms["SHARE_X4"] * phases[X4_SMALL[0] - 1].final
+    # The slow tail is fitted on a large step, because the slewing of a large
+    # step moves the output common mode and the bias lines, whose recovery a
+    # small step never shows.
+    tail = phases[X4_LARGE]
+    x4_step = tail.final - terms["SHARE_X4"] * phases[X4_LARGE - 1].final
     terms["DOUBLET_TAU"], terms["DOUBLET_WEIGHT"] = fit.doublet(tail, terms["TAU_X4"], x4_step)
     details = [f"x4 loop gain {low_db:.2f} dB at the lowest frequency"]
     details += [f"x4 loop crossover {frequency:.4g} Hz with {margin:.1f} deg of margin"
@@ -308,6 +314,7 @@ def main(argv=None):
         sine = read_sine(run_sine(program, folder / "model", SINE_OUTPUT, SINE_CYCLES),
                          SINE_SAMPLES)
         sfdr_db, spur = fit.sfdr(sine, SINE_CYCLES)
+        relative = fit.relative_agreement(model, transistors, RELATIVE_INSTANTS)
     except (BenchError, fit.FitError, MeasureError) as error:
         print(f"sespa_model: {error}", file=sys.stderr)
         return 1
@@ -326,6 +333,8 @@ def main(argv=None):
     print(f"agreement_mv = {agreement['80ns']:.6g}")
     for name in ("20ns", "30ns", "45ns"):
         print(f"agreement_{name}_mv = {agreement[name]:.6g}")
+    for name in RELATIVE_INSTANTS:
+        print(f"agreement_{name}_pct = {relative[name]:.6g}")
     print(f"sfdr_db = {sfdr_db:.6g}")
     return 0
 

@@ -253,6 +253,20 @@ def errors_at(phase, instants):
     return result
 
 
+def relative_agreement(model, transistors, names):
+    """Distance of the model's error from the transistors' at each instant,
+    in percent of the transistors' error."""
+    result = {}
+    for name in names:
+        if name not in model or name not in transistors:
+            raise FitError(f"no error at {name} to compare")
+        if transistors[name] <= 0:
+            raise FitError(f"the transistors' error at {name} is {transistors[name]:.3g} V, "
+                           f"so no relative agreement can be taken")
+        result[name] = abs(model[name] - transistors[name]) / transistors[name] * 100
+    return result
+
+
 def sfdr(samples, cycles):
     """Spurious-free dynamic range (dB) of a coherently sampled record holding
     cycles periods of the input, from its largest spur outside DC and the input bin."""

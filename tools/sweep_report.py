@@ -16,8 +16,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-CROSSING_CONFIG = "bench/crossings.toml"
-CROSSING_BENCHES = ["settle", "stair", "loop", "cmfb", "boost", "dcgain", "headroom", "noise"]
+CROSSING_CORNERS = "bench/crossing_corners.toml"
+# each bench with the configuration that holds it, at the crossing corners
+CROSSING_BENCHES = {
+    "settle": "bench/crossings.toml",
+    "stair": "bench/crossings.toml",
+    "loop": "bench/crossings.toml",
+    "cmfb": "bench/crossings.toml",
+    "boost": "bench/crossings.toml",
+    "dcgain": "bench/crossings.toml",
+    "noise": "bench/crossings.toml",
+    "headroom": "bench/crossings_leaves.toml",
+}
 LOCKED_CONFIG = "signoff/sespa.toml"
 MISMATCH_BENCHES = ["settle", "dcgain", "startup"]
 MISMATCH_SAMPLES = 30
@@ -197,7 +207,7 @@ def crossings_report(results, corners):
         "the specification's ranges that the locked corners do not hold, on the netlists of "
         "the sign-off configuration: the drawn core extracted, the other blocks and the "
         "benches built of the leaf cells as schematics. The corners are those of "
-        "bench/crossings.toml: " + ", ".join(corners) + ".",
+        "bench/crossing_corners.toml: " + ", ".join(corners) + ".",
         "",
     ]
     rows = []
@@ -307,12 +317,12 @@ def main(argv=None):
     sim = kept_sim if args.from_logs else run_sim
 
     if args.kind == "crossings":
-        corners = crossing_corners(CROSSING_CONFIG)
+        corners = crossing_corners(CROSSING_CORNERS)
         if not corners:
-            print(f"sweep_report: {CROSSING_CONFIG} holds no corner", file=sys.stderr)
+            print(f"sweep_report: {CROSSING_CORNERS} holds no corner", file=sys.stderr)
             return 1
-        jobs = [(CROSSING_CONFIG, bench, corner, None)
-                for corner in corners for bench in CROSSING_BENCHES]
+        jobs = [(config, bench, corner, None)
+                for corner in corners for bench, config in CROSSING_BENCHES.items()]
         results = collect(jobs, args.workers, sim)
         text = crossings_report(results, corners)
     else:

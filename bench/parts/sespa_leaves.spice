@@ -11,6 +11,7 @@
 .include build/netlist/sespa_boost_pcas.spice
 .include build/netlist/sespa_cmfb.spice
 .include bench/parts/sespa_core_wires.spice
+.include bench/parts/sespa_top_wires.spice
 
 .subckt sespa_core_leaves inp inn outp outn vcmfb vcmctl vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vdd vss
 xota inp inn outp outn fnp fnn snp snn gcp_o gcn_o gnp_o gnn_o vtail vpsrc vnsnk vcmctl vdd vss sespa_ota
@@ -50,8 +51,7 @@ xbias ibias vtail vcmi vpsrc vnsnk vcasn vcasp vdd vss sespa_bias
 xphases phi1 phi2 gain4 p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss sespa_phases
 xgain vinp vinn sump sumn voutp voutn vcm vcmi p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss sespa_gain
 xcore inp inn voutp voutn vcmfb vcmctl vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vdd vss sespa_core_leaves
-csump sump vss 30f
-csumn sumn vss 30f
+xwires sump sumn vss sespa_top_wires
 
 * differential loop at the core inputs
 vdmp inp sumn dc 0 ac 0

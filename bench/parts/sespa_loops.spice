@@ -5,13 +5,14 @@
 * testbench alters it. tests/test_assemblies.py holds this copy to the
 * product netlist.
 
+.include bench/parts/sespa_top_wires.spice
+
 .subckt sespa_loops vinp vinn voutp voutn vcm phi1 phi2 gain4 ibias sump sumn vcmfb vdd vss
 xbias ibias vtail vcmi vpsrc vnsnk vcasn vcasp vdd vss sespa_bias
 xphases phi1 phi2 gain4 p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss sespa_phases
 xgain vinp vinn sump sumn voutp voutn vcm vcmi p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss sespa_gain
 xcore inp inn voutp voutn vcmfb vcmctl vcm vtail vpsrc vnsnk vcasn vcasp p1 p1b p2 p2b vdd vss sespa_core
-csump sump vss 30f
-csumn sumn vss 30f
+xwires sump sumn vss sespa_top_wires
 
 * differential loop at the core inputs
 vdmp inp sumn dc 0 ac 0
