@@ -118,8 +118,9 @@ proc with_resets {segments key gate} {
 set segments_n [with_resets $segments_n gain.MNi p1e]
 set segments_p [with_resets $segments_p gain.MPi p1eb]
 
-# metal3 columns of the rows: clocks in complementary pairs about the centre
-place_columns {vinp vcm g1 p2x p1x p2 p1e p1 p1b p1eb p2b p1xb p2xb g1b vcmi vinn}
+# metal3 columns of the rows: clocks in complementary pairs about the centre,
+# the early phase innermost because it sets the sampling instant of both sides
+place_columns {vinp vcm g1 p2x p1x p2 p1 p1e p1eb p1b p2b p1xb p2xb g1b vcmi vinn}
 foreach side {-1 1} {
   lappend column_x(vss) [expr {$side * $vss_x}]
 }
@@ -167,43 +168,39 @@ for {set i 1} {$i <= 4} {incr i} {
   }
 }
 
-# top plates: a metal4 tab into the gap beside each unit and two via4 there
-# (each drawn 1.2 um square, which Magic fills with one 0.8 um cut),
-# under a metal5 strap for each side. The straps of side p lie in the gaps
-# next to the dummy rows, that of side n in the gap between its two rows.
-proc gap_y {i} { global pitch_y; expr {[unit_y $i] - $pitch_y / 2.0} }
-set straps {p 0 p 4 n 2}
-foreach {side gap} $straps {
-  set yg [gap_y $gap]
+# top plates: a metal4 tab beside each unit, clear of the top-plate contact,
+# holds a via4 (drawn 1.2 um square, which Magic fills with one 0.8 um cut)
+# under a metal5 strap along its own row, so a strap crosses no unit of the
+# other side. The straps of side p run out to the left, those of side n to
+# the right, onto a bus down to the summing-node resets.
+set via_y 2.8
+for {set i 1} {$i <= 4} {incr i} {
+  set y [expr {[unit_y $i] + $via_y}]
   set reach {}
   for {set j 1} {$j <= 5} {incr j} {
-    foreach i [list $gap [expr {$gap + 1}]] {
-      if {[lindex $row_side $i] ne $side} { continue }
-      set xc [expr {[unit_x $j] + $top_centre}]
-      set yu [unit_y $i]
-      set inner [expr {$yu > $yg ? $yu - $top_half : $yu + $top_half}]
-      paint_box metal4 [expr {$xc - 1.4}] $inner [expr {$xc + 1.4}] [expr {$yg + ($yu > $yg ? -0.6 : 0.6)}]
-      foreach dx {-0.8 0.8} { via via4 [expr {$xc + $dx}] $yg 0.6 }
-      lappend reach [expr {$xc - 1.4}] [expr {$xc + 1.4}]
-    }
+    set xc [expr {[unit_x $j] - 6.7}]
+    paint_box metal4 [expr {$xc - 0.79}] [expr {$y - 0.79}] [expr {[unit_x $j] + $top_left + 0.1}] [expr {$y + 0.79}]
+    via via4 $xc $y 0.6
+    lappend reach [expr {$xc - 0.79}] [expr {[unit_x $j] + $top_right}]
   }
   set reach [lsort -real $reach]
-  if {$side eq "p"} {
-    paint_box metal5 [expr {-$sum_x - 0.8}] [expr {$yg - 0.8}] [lindex $reach end] [expr {$yg + 0.8}]
+  if {[lindex $row_side $i] eq "p"} {
+    paint_box metal5 [expr {-$sum_x - 0.8}] [expr {$y - 0.8}] [lindex $reach end] [expr {$y + 0.8}]
   } else {
-    paint_box metal5 [lindex $reach 0] [expr {$yg - 0.8}] [expr {$sum_x + 0.8}] [expr {$yg + 0.8}]
+    paint_box metal5 [lindex $reach 0] [expr {$y - 0.8}] [expr {$sum_x + 0.8}] [expr {$y + 0.8}]
   }
 }
 
-# summing-node buses from the resets up to the pins at the top edge
-set y_edge [expr {[unit_y 0] + $plate_half_y + 1.0}]
-foreach {net x} [list sump [expr {-$sum_x}] sumn $sum_x] {
+# summing-node buses from the resets up to the highest strap of their side,
+# with the pins on the cell's side edges
+foreach {net x i} [list sump [expr {-$sum_x}] 1 sumn $sum_x 2] {
   set y [lindex [lsort -real $tracks($net)] end]
+  set y_strap [expr {[unit_y $i] + $via_y}]
   via via3 $x $y 0.2
   via metal4 $x $y 0.7
   via via4 $x $y 0.6
-  paint_box metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] $y_edge
-  box values [um [expr {$x - 0.8}]] [um [expr {$y_edge - 1.0}]] [um [expr {$x + 0.8}]] [um $y_edge]
+  paint_box metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y_strap + 0.8}]
+  box values [um [expr {$x - 0.8}]] [um [expr {$y_strap - 0.8}]] [um [expr {$x + 0.8}]] [um [expr {$y_strap + 0.8}]]
   label $net c metal5
 }
 
