@@ -44,22 +44,18 @@ array set plate_net {S bs X bx F out}
 set pitch_x 17.0
 set pitch_y 12.6
 set wire_pitch 0.7
-set columns_x [expr {[llength [lindex $pattern 0]]}]
+set columns_x [llength [lindex $pattern 0]]
 set rows_y [llength $pattern]
 proc unit_x {j} { global pitch_x columns_x; expr {($j - ($columns_x - 1) / 2.0) * $pitch_x} }
 
-# the generator's capm spans -6.23 to 4.77 um about its origin, its metal3
-# -6.43 to 6.43 um, its top plate metal4 -6.035 to 4.575 um and the bottom
-# plate's metal4 strip 5.93 to 6.41 um
-set capm_left -6.23
-set capm_right 4.77
+# the generator's capm spans -6.23 to 4.77 um about its origin and -5.5 to
+# 5.5 um, its metal3 -6.43 to 6.43 um, its top plate metal4 -6.035 to
+# 4.575 um and the bottom plate's metal4 strip 5.93 to 6.41 um
 set capm_half 5.5
 set plate_half_x 6.43
 set plate_half_y 5.7
 set top_left -6.035
 set top_right 4.575
-set top_half 5.305
-set top_centre -0.73
 
 # bottom-plate wires: the lower a unit sits, the nearer its wire runs to its
 # own column, so no tab crosses a wire
@@ -219,7 +215,7 @@ for {set i 0} {$i < $rows_y} {incr i} {
     if {$i == $rows_y - 1 && $j < $columns_x - 1} {
       paint_box metal4 [expr {$xc + $top_right - 0.1}] [expr {$y - 1.0}] [expr {[unit_x [expr {$j + 1}]] + $top_left + 0.1}] [expr {$y + 1.0}]
     }
-    if {($j == 0 || $j == $columns_x - 1)} {
+    if {$j == 0 || $j == $columns_x - 1} {
       if {$i < $rows_y - 1} {
         paint_box metal3 [expr {$xc - 2.0}] [expr {$y - $plate_half_y}] [expr {$xc + 2.0}] [expr {[unit_y [expr {$i + 1}]] + $plate_half_y}]
       }
