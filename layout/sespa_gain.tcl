@@ -115,8 +115,9 @@ set segments_n [with_resets $segments_n gain.MNi p1e]
 set segments_p [with_resets $segments_p gain.MPi p1eb]
 
 # metal3 columns of the rows: clocks in complementary pairs about the centre,
-# the early phase innermost because it sets the sampling instant of both sides
-place_columns {vinp vcm g1 p2x p1x p2 p1 p1e p1eb p1b p2b p1xb p2xb g1b vcmi vinn}
+# the sampling phases innermost, the early one first because it sets the
+# sampling instant of both sides
+place_columns {vinp vcm g1 p2x p2 p1x p1 p1e p1eb p1b p1xb p2b p2xb g1b vcmi vinn}
 foreach side {-1 1} {
   lappend column_x(vss) [expr {$side * $vss_x}]
 }
