@@ -91,16 +91,9 @@ proc fingers_of {key split} {
   expr {[lindex $size($key) 3] * $split}
 }
 
-# the generator stretches the finger pitch of gates shorter than 0.185 um
-# once a device has more than one finger
-proc finger_step {length count} {
-  if {$count > 1} { set length [expr {max($length, 0.185)}] }
-  expr {2 * ceil(($length / 2.0 + 0.145) / 0.005 - 1e-6) * 0.005}
-}
-
 proc segment_width {key count} {
   global size
-  expr {$count * [finger_step [lindex $size($key) 2] $count] + 0.29}
+  expr {$count * ([lindex $size($key) 2] + 0.29) + 0.29}
 }
 
 # one row of devices between its tracks, inside its own ring
@@ -198,7 +191,7 @@ proc draw_row {kind segments ybase} {
     box values [um $xc] [um [expr {$diff_bottom + $finger / 2.0 + $shift}]] \
       [um $xc] [um [expr {$diff_bottom + $finger / 2.0 + $shift}]]
     getcell $cell child 0 0
-    set step [finger_step $length $count]
+    set step [expr {$length + 0.29}]
     for {set i 0} {$i <= $count} {incr i} {
       set xs [expr {$xc + ($i - $count / 2.0) * $step}]
       set ys $source_y([lindex $strips $i])
