@@ -74,7 +74,8 @@ layout-plot: extract
 	$(PYTHON_EXE) tools/plot_layout.py
 
 extract: layout netlists
-	signoff extract signoff/sespa_core.toml sespa_core
+	signoff extract signoff/sespa_core.toml sespa_core sespa_bias
+	signoff extract signoff/sespa_gain.toml sespa_gain
 
 # The leaf-schematic benches carry the drawn core's wiring from this file.
 # [[rebuilt]] in signoff/sespa.toml holds the copy in bench/parts to it, and

@@ -719,3 +719,50 @@ building its prerequisites, and every row of the extracted core gave no value
 rewrote the layout while signoff read it. The run was repeated alone. A run
 beside it now calls ``tools/linearity_report.py`` directly, after the layout
 is built.
+
+Gain network switches at the shortest channel
+---------------------------------------------
+
+The first drawing of ``sespa_gain`` shorted switch gates to outp and vcm in
+LVS. At L = 0.15 um with more than one finger, the kit's generator widens the
+finger pitch to 0.48 um and puts every other gate contact at the bottom of the
+device, where the row procs run the source and drain tracks. The short-gate
+switches are now drawn as one-finger devices side by side, which LVS merges
+into the schematic's multi-finger devices, and the row procs are unchanged.
+
+Top plates of the gain network floating
+---------------------------------------
+
+LVS first found 6 capacitors where the schematic has 20. A via4 drawn 0.8 um
+square got no cut in the GDS, so most top plates were on no net. Via4 is now
+drawn 1.2 um square, on a metal4 tab beside each unit, since it cannot sit
+over the MIM top-plate contact.
+
+Summing-node load lopsided
+--------------------------
+
+With the top-plate straps in the gaps beside the dummy rows, the extracted
+network read 50 fF from sump to vss against 24 fF for sumn. The straps now run
+along their own rows, over their own units only, and the summing-node pins sit
+on the side edges, which gives 36 fF and 31 fF to vss and 66 fF and 61 fF in
+the summing-node row of ``signoff/sespa_gain.toml`` at tt.
+
+Charge ratio read with one side driven
+--------------------------------------
+
+The first cut of the gain network's bench drove one side alone and read a
+charge ratio of 3.871 in x4 and 0.986 in x1, because outp couples into the
+floating bottom-plate node. The bench now drives both sides apart, as the
+amplifier does, and reads 4.002 and 1.000.
+
+Extracted MIM units larger than the kit's model
+-----------------------------------------------
+
+Magic's extraction of a generated cap_mim_m3_1 unit adds 11.4 fF between the
+plates and 1.1 fF from the top plate to the substrate to the model's own
+capacitance, measured on a lone unit. The ten units of a summing node read
+2607.8 fF extracted against 2486.4 fF for ten kit units, so a row that
+subtracted ten kit units read 188 fF and 180 fF. The summing-node row
+therefore reads Cs and Cf at the network's own ports (inputs driven apart in
+phi1, outputs driven apart in phi2) and prints the kit-unit figure beside it
+(``kit_units_ff``). The ratio of Cs to Cf is unchanged.
