@@ -60,7 +60,7 @@ settling: netlists layout
 
 # one script a cell, all sharing layout/sespa_draw.tcl; device subcells are
 # named from their parameters, so the cells can share build/layout
-DRAWN := sespa_core sespa_bias
+DRAWN := sespa_core sespa_bias sespa_phases
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:

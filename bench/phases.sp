@@ -1,5 +1,6 @@
 sespa switch phases, order and gaps at the end of phi1
 .include bench/parts/clocks.spice
+.include build/netlist/sespa_gain.spice
 
 .csparam half={vdd/2}
 
