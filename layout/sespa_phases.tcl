@@ -1,7 +1,9 @@
 source [file join [file dirname [info script]] sespa_draw.tcl]
 start_cell sespa_phases
 
-# device sizes: type, W, L and nf as in the schematic
+# device sizes: type, W, L and nf as in the schematic, one entry for each
+# size under the name of its first device (MNd1 for the four delay stages,
+# MNn1a for every nand device)
 array set size {
   MNi1  {nfet_01v8 1 0.15 1}     MPi1  {pfet_01v8 2 0.15 1}
   MNi2  {nfet_01v8 2 0.15 1}     MPi2  {pfet_01v8 4 0.15 1}
@@ -183,7 +185,7 @@ foreach entry [lsort -real -index 1 $wanted] {
   lassign $entry net x low high
   foreach other [lsort -real -index 0 $placed] {
     lassign $other x_other low_other high_other
-    if {$low <= $high_other && $low_other <= $high && $x < $x_other + $column_pitch} {
+    if {$low <= $high_other && $low_other <= $high && abs($x - $x_other) < $column_pitch} {
       set x [expr {max($x, $x_other + $column_pitch)}]
     }
   }
