@@ -85,28 +85,120 @@ proc pins_of {segments} {
   return $pins
 }
 
-# pairs of rows, p over n, each with its logic and then its output drivers,
-# the phase beside its complement; the delay chain has a pair of its own to
-# keep its nodes light
+# the delay chain and the light stages of p1x are drawn as inverters with
+# the p device over the n device, so that each of their light nodes is a short
+# strap and not a column through two rows: gates on metal1 between the
+# devices, drains on metal3, and each node on a metal2 hop to its gates, the
+# hops at three heights because a drain lies only 0.22 um from its own gate
+proc draw_channel {stages ybase} {
+  global size block_x block_pitch tracks column_x
+  set widest_n 0
+  set widest_p 0
+  foreach stage $stages {
+    lassign $stage key
+    set widest_n [expr {max($widest_n, [lindex $size(MN$key) 1])}]
+    set widest_p [expr {max($widest_p, [lindex $size(MP$key) 1])}]
+  }
+  set vss_y [expr {$ybase + 0.205}]
+  set top_n [expr {$vss_y + 0.8 + $widest_n}]
+  set bottom_p [expr {$top_n + 2.2}]
+  set vdd_y [expr {$bottom_p + $widest_p + 0.8}]
+  set levels [list [expr {$top_n + 0.45}] [expr {$top_n + 0.95}] [expr {$top_n + 1.45}]]
+  set left [expr {$block_x - 0.8}]
+  set right [expr {$block_x + ([llength $stages] - 1) * $block_pitch + 0.8}]
+
+  # rails on their taps, each brought out to its column
+  paint_box nwell [expr {$left - 0.3}] [expr {$bottom_p - 0.5}] [expr {$right + 0.3}] [expr {$vdd_y + 0.505}]
+  foreach {net tap contact y} [list vss psubdiff psubdiffcont $vss_y vdd nsubdiff nsubdiffcont $vdd_y] {
+    foreach layer [list $tap locali metal1] {
+      paint_box $layer $left [expr {$y - 0.205}] $right [expr {$y + 0.205}]
+    }
+    foreach layer [list $contact viali] {
+      paint_box $layer [expr {$left + 0.12}] [expr {$y - 0.085}] [expr {$right - 0.12}] [expr {$y + 0.085}]
+    }
+    via1 [expr {$left + 0.3}] $y
+    paint_box metal2 [expr {$column_x($net) - 0.3}] [expr {$y - 0.15}] [expr {$left + 0.6}] [expr {$y + 0.15}]
+    lappend tracks($net) $y
+  }
+
+  set x $block_x
+  foreach stage $stages {
+    lassign $stage key input output
+    lassign $size(MN$key) type width_n length
+    set width_p [lindex $size(MP$key) 1]
+    set drain [expr {($length + 0.29) / 2.0}]
+    foreach {kind width y topc botc} [list \
+        n $width_n [expr {$top_n - $width_n / 2.0 + 0.155}] 1 0 \
+        p $width_p [expr {$bottom_p + $width_p / 2.0 - 0.18}] 0 1] {
+      set cell [magic::gencell_makecell sky130::sky130_fd_pr__${kind}fet_01v8 w $width l $length \
+        nf 1 m 1 guard 0 topc $topc botc $botc]
+      box values [um $x] [um $y] [um $x] [um $y]
+      getcell $cell child 0 0
+    }
+    set xs [expr {$x - $drain}]
+    paint_box metal1 [expr {$xs - 0.115}] $vss_y [expr {$xs + 0.115}] [expr {$top_n - $width_n + 0.1}]
+    paint_box metal1 [expr {$xs - 0.115}] [expr {$bottom_p + $width_p - 0.1}] [expr {$xs + 0.115}] $vdd_y
+    paint_box metal1 [expr {$x - 0.13}] [expr {$top_n + 0.16}] [expr {$x + 0.13}] [expr {$bottom_p - 0.205}]
+
+    # via2 beside via1 on each drain, never stacked on it
+    set xd [expr {$x + $drain}]
+    set low [expr {$top_n - $width_n - 0.235}]
+    set high [expr {$bottom_p + $width_p + 0.235}]
+    foreach {y1 y2} [list [expr {$top_n - $width_n / 2.0}] $low [expr {$bottom_p + $width_p / 2.0}] $high] {
+      via1 $xd $y1
+      via2 $xd $y2
+      paint_box metal2 [expr {$xd - 0.15}] [expr {min($y1, $y2) - 0.2}] [expr {$xd + 0.15}] [expr {max($y1, $y2) + 0.2}]
+    }
+    paint_box metal3 [expr {$xd - 0.15}] [expr {$low - 0.2}] [expr {$xd + 0.15}] [expr {$high + 0.2}]
+
+    lappend drives($output) $xd
+    lappend gates($input) $x
+    set x [expr {$x + $block_pitch}]
+  }
+
+  # one hop a node, from its drain or from its column on the left to its
+  # last gate or its column on the right, each on the lowest free height
+  set hops {}
+  foreach net [lsort -unique [concat [array names drives] [array names gates]]] {
+    set ends {}
+    if {[info exists drives($net)]} { lappend ends [expr {$drives($net) - 0.3}] }
+    if {[info exists gates($net)]} { lappend ends {*}[lmap x $gates($net) {expr {$x + 0.25}}] }
+    if {[info exists column_x($net)]} { lappend ends [expr {$column_x($net) + 0.3}] [expr {$column_x($net) - 0.3}] }
+    lappend hops [list $net [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
+  }
+  set free [lrepeat [llength $levels] -1e9]
+  foreach hop [lsort -real -index 1 $hops] {
+    lassign $hop net from to
+    set level [lsearch -exact [lmap end $free {expr {$end + 0.2 < $from}}] 1]
+    if {$level < 0} { error "no height left for $net" }
+    lset free $level $to
+    set y [lindex $levels $level]
+    paint_box metal2 $from [expr {$y - 0.15}] $to [expr {$y + 0.15}]
+    if {[info exists drives($net)]} { via2 $drives($net) $y }
+    if {[info exists gates($net)]} { foreach x $gates($net) { via1 $x $y } }
+    if {[info exists column_x($net)]} { lappend tracks($net) $y }
+  }
+  expr {$vdd_y + 0.505}
+}
+
+# pairs of rows, p over n, each with the stages before its padding and then
+# those after it, which end in the output drivers, the phase beside its
+# complement; the static gain4 buffers take the padding in their pair
 set pairs {
   early {
     {stage i1 phi1 a1} {stage i2 a1 a2} {stage e1 a2 e1}
   } {
     {stage e2 e1 p1e} {stage e3 a2 p1eb}
   }
-  delay {
-    {stage d1 a2 d1} {stage d1 d1 d2} {stage d1 d2 d3} {stage d1 d3 d4}
-  } {}
   late {
-    {nand n1a d4 vdd n1o n1_x} {stage m1 n1o m1} {stage o2 m1 m1b}
+    {nand n1a d4 vdd n1o n1_x} {nand n1a d4 g4i n2o n2_x} {stage m1 n1o m1} {stage o2 m1 m1b}
   } {
     {stage o3 m1b p1} {stage o1 m1 p1b}
   }
   range {
-    {stage i5 gain4 ga} {stage i6 ga g4i} {nand n1a d4 g4i n2o n2_x}
-    {stage m2 n2o m2} {stage m2 m2 m2b}
+    {stage i5 gain4 ga} {stage i6 ga g4i}
   } {
-    {stage o6 m2b p1x} {stage o4 m2 p1xb} {stage i5 g4i g1} {stage i6 ga g1b}
+    {stage i5 g4i g1} {stage i6 ga g1b}
   }
   range_amplify {
     {nand n1a b2 g4i n4o n4_x} {stage m3 n4o m4} {stage o8 m4 m4b}
@@ -120,6 +212,11 @@ set pairs {
     {stage o9 m3b p2} {stage o7 m3 p2b}
   }
 }
+set ports {phi1 phi2 gain4 p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss}
+
+# the two blocks of inverters, each stage as {size input output}
+set blocks(early) {{d1 a2 d1} {d1 d1 d2} {d1 d2 d3} {d1 d3 d4}}
+set blocks(late) {{m2 n2o m2} {m2 m2 m2b} {o6 m2b p1x} {o4 m2 p1xb}}
 
 set widest 0
 foreach {name logic drivers} $pairs {
@@ -144,8 +241,19 @@ foreach {name logic drivers} $pairs {
     }
     lappend rows $name$kind $kind $segments
   }
+  if {[info exists blocks($name)]} {
+    lappend rows ${name}_block c $blocks($name)
+    set slots {}
+    foreach stage $blocks($name) {
+      if {[lindex $stage 2] in $ports} { lappend slots [lindex $stage 2] }
+    }
+    lappend outputs $slots
+  }
   set slots {}
-  foreach stage $drivers { lappend slots [lindex $stage 3] }
+  foreach stage $drivers {
+    set net [lindex $stage 3]
+    if {$net in $ports} { lappend slots $net }
+  }
   lappend outputs $slots
 }
 set half_width [expr {$widest / 2.0 + 1.3}]
@@ -164,13 +272,32 @@ foreach net {phi1 phi2 gain4} { set column_x($net) [expr {-$half_width - 0.6}] }
 set column_x(vdd) [expr {-$half_width - 0.6 - $column_pitch}]
 set column_x(vss) [expr {-$half_width - 0.6 - 2 * $column_pitch}]
 
+# the blocks sit at the left, the column of each input on their left and
+# that of the chain's output on their right
+set block_pitch 1.6
+set block_x [expr {-$half_width + 2.5}]
+foreach net {a2 n2o} { set column_x($net) [expr {$block_x - 1.2}] }
+set column_x(d4) [expr {$block_x + 3 * $block_pitch + 1.4}]
+
 set index 0
+set placed {}
 foreach {name kind segments} $rows {
+  if {$kind eq "c"} {
+    foreach stage $segments {
+      foreach net [lrange $stage 1 2] { lappend pin_row($net) $index }
+    }
+    incr index
+    continue
+  }
   foreach {net x} [pins_of $segments] {
     lappend pin_x($net) $x
     lappend pin_row($net) $index
   }
   incr index
+}
+foreach net {a2 n2o d4} {
+  set span [lsort -integer $pin_row($net)]
+  lappend placed [list $column_x($net) [lindex $span 0] [lindex $span end]]
 }
 set wanted {}
 foreach net [array names pin_x] {
@@ -180,7 +307,6 @@ foreach net [array names pin_x] {
   set mean [expr {[tcl::mathop::+ {*}$pin_x($net)] / [llength $pin_x($net)]}]
   lappend wanted [list $net $mean [lindex $span 0] [lindex $span end]]
 }
-set placed {}
 foreach entry [lsort -real -index 1 $wanted] {
   lassign $entry net x low high
   foreach other [lsort -real -index 0 $placed] {
@@ -195,6 +321,6 @@ foreach entry [lsort -real -index 1 $wanted] {
 
 draw_rows $rows
 draw_columns
-label_ports {phi1 phi2 gain4 p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss}
+label_ports $ports
 
 finish_cell
