@@ -190,8 +190,11 @@ set pairs {
   } {
     {stage e2 e1 p1e} {stage e3 a2 p1eb}
   }
+  select {
+    {nand n1a d4 vdd n1o n1_x} {nand n1a d4 g4i n2o n2_x}
+  } {}
   late {
-    {nand n1a d4 vdd n1o n1_x} {nand n1a d4 g4i n2o n2_x} {stage m1 n1o m1} {stage o2 m1 m1b}
+    {stage m1 n1o m1} {stage o2 m1 m1b}
   } {
     {stage o3 m1b p1} {stage o1 m1 p1b}
   }
@@ -221,7 +224,7 @@ set blocks(late) {{m2 n2o m2} {m2 m2 m2b} {o6 m2b p1x} {o4 m2 p1xb}}
 set widest 0
 foreach {name logic drivers} $pairs {
   foreach kind {p n} {
-    set longest_finger [expr {$kind eq "p" ? 4.5 : 2}]
+    set longest_finger [expr {$kind eq "p" ? 9 : 4}]
     set head($name$kind) [row_of $kind $logic]
     set tail($name$kind) [row_of $kind $drivers]
     set widest [expr {max($widest, [row_content [concat $head($name$kind) $tail($name$kind)]])}]
@@ -272,19 +275,22 @@ foreach net {phi1 phi2 gain4} { set column_x($net) [expr {-$half_width - 0.6}] }
 set column_x(vdd) [expr {-$half_width - 0.6 - $column_pitch}]
 set column_x(vss) [expr {-$half_width - 0.6 - 2 * $column_pitch}]
 
-# the blocks sit at the left, the column of each input on their left and
-# that of the chain's output on their right
+# the blocks sit at the left, each with the column of its input on its left
 set block_pitch 1.6
 set block_x [expr {-$half_width + 2.5}]
 foreach net {a2 n2o} { set column_x($net) [expr {$block_x - 1.2}] }
-set column_x(d4) [expr {$block_x + 3 * $block_pitch + 1.4}]
+set placed {}
 
 set index 0
-set placed {}
 foreach {name kind segments} $rows {
   if {$kind eq "c"} {
+    # the block's drain straps are metal3 too, so columns keep clear of them
+    set x $block_x
     foreach stage $segments {
       foreach net [lrange $stage 1 2] { lappend pin_row($net) $index }
+      set drain [expr {([lindex $size(MN[lindex $stage 0]) 2] + 0.29) / 2.0}]
+      lappend placed [list [expr {$x + $drain}] $index $index]
+      set x [expr {$x + $block_pitch}]
     }
     incr index
     continue
@@ -295,7 +301,7 @@ foreach {name kind segments} $rows {
   }
   incr index
 }
-foreach net {a2 n2o d4} {
+foreach net {a2 n2o} {
   set span [lsort -integer $pin_row($net)]
   lappend placed [list $column_x($net) [lindex $span 0] [lindex $span end]]
 }
