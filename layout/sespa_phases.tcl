@@ -161,8 +161,10 @@ proc draw_channel {stages ybase} {
   set hops {}
   foreach net [lsort -unique [concat [array names drives] [array names gates]]] {
     set ends {}
-    if {[info exists drives($net)]} { lappend ends [expr {$drives($net) - 0.3}] }
-    if {[info exists gates($net)]} { lappend ends {*}[lmap x $gates($net) {expr {$x + 0.25}}] }
+    if {[info exists drives($net)]} { lappend ends [expr {$drives($net) - 0.3}] [expr {$drives($net) + 0.3}] }
+    if {[info exists gates($net)]} {
+      foreach x $gates($net) { lappend ends [expr {$x - 0.25}] [expr {$x + 0.25}] }
+    }
     if {[info exists column_x($net)]} { lappend ends [expr {$column_x($net) + 0.3}] [expr {$column_x($net) - 0.3}] }
     lappend hops [list $net [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
   }
