@@ -2,8 +2,8 @@ source [file join [file dirname [info script]] sespa_draw.tcl]
 start_cell sespa_phases
 
 # device sizes: type, W, L and nf as in the schematic, one entry for each
-# size under the name of its first device (MNd1 for the four delay stages,
-# MNn1a for every nand device)
+# size under the name of the first device that has it (MNd1 stands for the
+# four delay stages, MNn1a for every nand device)
 array set size {
   MNi1  {nfet_01v8 1 0.15 1}     MPi1  {pfet_01v8 2 0.15 1}
   MNi2  {nfet_01v8 2 0.15 1}     MPi2  {pfet_01v8 4 0.15 1}
