@@ -1,9 +1,4 @@
 sespa_bias output currents into copies of their core loads
-* Each load is a copy of the core's device on that output. A source or sink
-* copy has its drain held by a follower at the level of its replica in the
-* bias generator (pa, ka, ta), which is its cascode's source level in the core.
-* The cascode gates vcasp and vcasn and the reset level vcmi are judged by a
-* stack of a copy and its cascode, through the current the stack lets pass.
 
 vsupply vdd 0 {vdd}
 iref vdd ibias dc 20u
@@ -19,7 +14,8 @@ xdut ibias vtail vcmi vpsrc vnsnk vcasn vcasp vdd 0 sespa_bias
 .csparam source_design={source_design}
 .csparam sink_design={sink_design}
 
-* vpsrc: MSP with its drain at pa
+* vpsrc: MSP with its drain held at pa, the replica in the bias generator of
+* the fold node, which is MCP's source level in the core
 esource source_level 0 xdut.pa 0 1
 vsource source_drain source_level 0
 xsource source_drain vpsrc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=500 nf=30
@@ -47,6 +43,9 @@ xtail tail_drain vtail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=25
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
+* the cascode gates and vcmi are judged by a copy under its cascode, through
+* the current that the stack lets pass
+
 * vcasp: MSP under MCP, output at vcm. In the core MCP carries what the input
 * pair leaves of the source current (350 of 600 uA), so the copy is widened
 * by 600/350 to sit at the same current density and fold level.
@@ -54,7 +53,7 @@ xcasp_source casp_fold vpsrc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=500 nf=30
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xcasp casp_out vcasp casp_fold vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=822.72 nf=14
+xcasp casp_out vcasp casp_fold vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=822.86 nf=14
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
