@@ -60,7 +60,7 @@ settling: netlists layout
 
 # one script a cell, all sharing layout/sespa_draw.tcl; device subcells are
 # named from their parameters, so the cells can share build/layout
-DRAWN := sespa_core sespa_bias sespa_gain
+DRAWN := sespa_core sespa_bias sespa_gain sespa_phases
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
@@ -74,8 +74,10 @@ layout-plot: extract
 	$(PYTHON_EXE) tools/plot_layout.py
 
 extract: layout netlists
-	signoff extract signoff/sespa_core.toml sespa_core sespa_bias
+	signoff extract signoff/sespa_core.toml sespa_core
+	signoff extract signoff/sespa_bias.toml sespa_bias
 	signoff extract signoff/sespa_gain.toml sespa_gain
+	signoff extract signoff/sespa_phases.toml sespa_phases
 
 # The leaf-schematic benches carry the drawn core's wiring from this file.
 # [[rebuilt]] in signoff/sespa.toml holds the copy in bench/parts to it, and
