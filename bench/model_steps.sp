@@ -44,7 +44,7 @@ xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 set num_threads=1
 if $start_found = 1
   save v(vinp) v(vinn) v(voutp) v(voutn) v(phi2) v(gain4) v(vdd)
-  tran 0.1n 4620n 0 0.2n
+  tran 0.05n 4620n 0 0.2n
 
   let ind = v(vinp) - v(vinn)
   let outd = v(voutp) - v(voutn)

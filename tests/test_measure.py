@@ -88,7 +88,7 @@ def assert_fails(result):
 # settle
 
 def settle_wave(path, start_level=-0.8, final_level=0.8, hold=1.2e-6,
-                stop_after=100 * NS, swap=False, common=(6e-3, 14e-3)):
+                stop_after=100 * NS, swap=False, common=(6e-3, 14e-3), tau=TAU, tail=None):
     phi1 = [phi1_phase(0), phi1_phase(1)]
     phi2 = [phi2_phase(0), (phi2_phase(1)[0], phi2_phase(1)[0] + hold)]
     begin, end = rise50(phi2[1]), fall50(phi2[1])
@@ -96,7 +96,10 @@ def settle_wave(path, start_level=-0.8, final_level=0.8, hold=1.2e-6,
 
     out = constant(time, start_level)
     after = time >= begin
-    out[after] = final_level - (final_level - start_level) * np.exp(-(time[after] - begin) / TAU)
+    out[after] = final_level - (final_level - start_level) * np.exp(-(time[after] - begin) / tau)
+    if tail:
+        size, slow = tail
+        out[after] += size * np.exp(-(time[after] - begin) / slow)
     out[time > phi2[1][1] + EDGE] = 0.0
 
     # the output common mode leaves vcm in each phi2 phase and settles to
@@ -123,6 +126,31 @@ def test_settle_known_tau(tmp_path):
     found = figures(run("settle", "--phase", "2", "--wave", settle_wave(tmp_path / "w.txt")))
     assert found["error_mv"] == pytest.approx(settle_answer(80 * NS), rel=0.01)
     assert found["error_45ns_mv"] == pytest.approx(settle_answer(45 * NS), rel=0.01)
+
+
+def test_settle_tail_of_a_single_pole(tmp_path):
+    # from 60 ns on the error is still the 10 ns pole, 1.6 V exp(-6) below the final value
+    found = figures(run("settle", "--phase", "2", "--wave", settle_wave(tmp_path / "w.txt")))
+    assert found["tail_tau_ns"] == pytest.approx(10.0, rel=0.01)
+    assert found["tail_60ns_uv"] == pytest.approx(-1.6 * math.exp(-6) * 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("size", [-2e-6, 2e-6])
+def test_settle_slow_tail_known(tmp_path, size):
+    # a 3 ns loop has settled by 60 ns, so a 30 ns tail is all that is left
+    path = settle_wave(tmp_path / "w.txt", tau=3 * NS, tail=(size, 30 * NS))
+    found = figures(run("settle", "--phase", "2", "--wave", path))
+    assert found["tail_tau_ns"] == pytest.approx(30.0, rel=0.01)
+    assert found["tail_60ns_uv"] == pytest.approx(size * math.exp(-2) * 1e6, rel=0.01)
+
+
+def test_settle_tail_that_changes_sign_is_not_fitted(tmp_path):
+    # a tail against the loop's own error crosses zero near 194 ns
+    path = settle_wave(tmp_path / "w.txt", tau=10 * NS, tail=(1e-4, 20 * NS))
+    result = run("settle", "--phase", "2", "--wave", path)
+    found = figures(result)
+    assert "error_mv" in found and "tail_tau_ns" not in found
+    assert "tail not fitted: the error changes sign" in result.stdout
 
 
 @pytest.mark.parametrize("common", [(6e-3, 14e-3), (-14e-3, 6e-3)])
