@@ -766,3 +766,52 @@ subtracted ten kit units read 188 fF and 180 fF. The summing-node row
 therefore reads Cs and Cf at the network's own ports (inputs driven apart in
 phi1, outputs driven apart in phi2) and prints the kit-unit figure beside it
 (``kit_units_ff``). The ratio of Cs to Cf is unchanged.
+
+Driver gates shorted to their source stubs
+------------------------------------------
+
+The first drawing of ``sespa_phases`` shorted vdd to vss. The kit's generator
+puts the gate contacts of a multi-finger device shorter than 0.26 um
+alternately on top and at the bottom, and the bottom ones landed on the
+source stubs of the row procs. Every L = 0.15 um finger of the drivers is now
+a one-finger device, mirrored to face its neighbour, as in the gain network.
+
+Delay chain too slow once drawn in rows
+---------------------------------------
+
+The four long-channel delay stages of the late phase (W = 0.42 um and
+0.84 um, L = 0.5 um) were sized on the schematic with no wire load. Drawn in
+the rows of the shared procs, each of their nodes carried 5 fF to 14 fF of
+wiring, about as much as its gate load, which doubled every stage delay, so
+the late gap of the extracted drivers read -0.42 ns at tt and 0.09 ns at
+ss_hot against at least 1.0 ns. The chain and the light p1x stages are now
+drawn as stacked inverters with short straps (about 2 fF a node), and the two
+NAND gates have a row pair of their own under the chain. The late gap of the
+extracted drivers then reads 1.165 ns at ss_hot, the least of the five
+corners, in ``signoff run signoff/sespa_phases.toml``, against 1.82 ns on the
+schematic.
+
+Driver columns through the blocks' straps
+-----------------------------------------
+
+Metal3 columns of the drivers ran through the metal3 drain straps of the
+blocks, which shorted p1x to an inner node of the gain4 buffer, and a via2
+stacked on a via1 broke via2.4a and via2.5. The columns now keep 0.8 um from
+the straps, and via2 stands beside via1 on each drain.
+
+Fault build opened a driver node
+--------------------------------
+
+The first layout half of the ``p1e_from_late_phase`` fault opened node d4 and
+failed LVS instead of the phase row, because a metal2 link from a drain to its
+column did not reach the drain when the column lay on its left. Each link now
+spans both sides of its drain and gates, and the fault keeps LVS matched and
+fails phase_early at all five corners.
+
+Bias row at the wrong current density
+-------------------------------------
+
+The first vcasp load of the bias generator's row was one copy of MCP carrying
+the whole 600 uA of the source copy, where the core's MCP carries 350 uA. The
+copy is widened by 600/350, so it runs at the core's current density and its
+source at the core's level.
