@@ -13,9 +13,9 @@ L 4 2170 0 2170 820 {dash=8}
 L 4 2170 820 1030 820 {dash=8}
 L 4 1030 820 1030 0 {dash=8}
 L 4 1030 960 2570 960 {dash=8}
-L 4 2570 960 2570 1350 {dash=8}
-L 4 2570 1350 1030 1350 {dash=8}
-L 4 1030 1350 1030 960 {dash=8}
+L 4 2570 960 2570 1380 {dash=8}
+L 4 2570 1380 1030 1380 {dash=8}
+L 4 1030 1380 1030 960 {dash=8}
 L 4 2730 0 4670 0 {dash=8}
 L 4 4670 0 4670 920 {dash=8}
 L 4 4670 920 2730 920 {dash=8}
@@ -55,8 +55,9 @@ T {long-channel delay stage, p1 0.78 ns
 after p1e at ff_hot} 1570 1312 0 0 0.18 0.18 {}
 T {long-channel delay stage, p1 0.78 ns
 after p1e at ff_hot} 1830 1312 0 0 0.18 0.18 {}
-T {long-channel delay stage, p1 0.78 ns
-after p1e at ff_hot} 2090 1312 0 0 0.18 0.18 {}
+T {last delay stage, L = 0.3 um because it
+drives both nand gates and their column
+(late gap 1.16 ns drawn at ss_hot at 0.5)} 2090 1312 0 0 0.18 0.18 {}
 T {delay of the late phase, p1 falls 0.5 ns or more after p1e} 1050 975 0 0 0.3 0.3 {}
 T {top of stack} 3200 254 0 0 0.18 0.18 {}
 T {bottom of stack} 3200 354 0 0 0.18 0.18 {}
@@ -673,8 +674,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1610 1230 0 0 {name=MNd2 W=0.42 L=0.5 nf=1 mult=1
 C {sky130_fd_pr/pfet_01v8.sym} 1610 1110 0 0 {name=MPd2 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1870 1230 0 0 {name=MNd3 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1870 1110 0 0 {name=MPd3 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2130 1230 0 0 {name=MNd4 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2130 1110 0 0 {name=MPd4 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2130 1230 0 0 {name=MNd4 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2130 1110 0 0 {name=MPd4 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3050 270 0 0 {name=MNn1a W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3050 370 0 0 {name=MNn1b W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3050 150 0 0 {name=MPn1a W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

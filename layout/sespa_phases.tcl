@@ -3,7 +3,7 @@ start_cell sespa_phases
 
 # device sizes: type, W, L and nf as in the schematic, one entry for each
 # size under the name of the first device that has it (MNd1 stands for the
-# four delay stages, MNn1a for every nand device)
+# first three delay stages, MNn1a for every nand device)
 array set size {
   MNi1  {nfet_01v8 1 0.15 1}     MPi1  {pfet_01v8 2 0.15 1}
   MNi2  {nfet_01v8 2 0.15 1}     MPi2  {pfet_01v8 4 0.15 1}
@@ -15,6 +15,7 @@ array set size {
   MNe2  {nfet_01v8 3 0.15 1}     MPe2  {pfet_01v8 6 0.15 1}
   MNe3  {nfet_01v8 6 0.15 1}     MPe3  {pfet_01v8 12 0.15 1}
   MNd1  {nfet_01v8 0.42 0.5 1}   MPd1  {pfet_01v8 0.84 0.5 1}
+  MNd4  {nfet_01v8 0.42 0.3 1}   MPd4  {pfet_01v8 0.84 0.3 1}
   MNn1a {nfet_01v8 2 0.15 1}     MPn1a {pfet_01v8 2 0.15 1}
   MNm1  {nfet_01v8 4 0.15 1}     MPm1  {pfet_01v8 8 0.15 1}
   MNo1  {nfet_01v8 16 0.15 1}    MPo1  {pfet_01v8 36 0.15 1}
@@ -220,7 +221,7 @@ set pairs {
 set ports {phi1 phi2 gain4 p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb g1 g1b vdd vss}
 
 # the two blocks of inverters, each stage as {size input output}
-set blocks(early) {{d1 a2 d1} {d1 d1 d2} {d1 d2 d3} {d1 d3 d4}}
+set blocks(early) {{d1 a2 d1} {d1 d1 d2} {d1 d2 d3} {d4 d3 d4}}
 set blocks(late) {{m2 n2o m2} {m2 m2 m2b} {o6 m2b p1x} {o4 m2 p1xb}}
 
 set widest 0
