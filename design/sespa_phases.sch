@@ -49,11 +49,11 @@ T {p1e, two 8 um nmos gates, fast fall} 1570 352 0 0 0.18 0.18 {}
 T {p1eb, two pmos gates, one stage less
 than p1e} 1570 782 0 0 0.18 0.18 {}
 T {early phase p1e, p1eb, one stage less on the heavier p1eb} 1050 15 0 0 0.3 0.3 {}
-T {long-channel delay stage, p1 0.78 ns
+T {long-channel delay stage, p1 0.79 ns
 after p1e at ff_hot} 1310 1312 0 0 0.18 0.18 {}
-T {long-channel delay stage, p1 0.78 ns
+T {long-channel delay stage, p1 0.79 ns
 after p1e at ff_hot} 1570 1312 0 0 0.18 0.18 {}
-T {long-channel delay stage, p1 0.78 ns
+T {long-channel delay stage, p1 0.79 ns
 after p1e at ff_hot} 1830 1312 0 0 0.18 0.18 {}
 T {last delay stage, L = 0.3 um because it
 drives both nand gates and their column
