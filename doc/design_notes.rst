@@ -815,3 +815,16 @@ The first vcasp load of the bias generator's row was one copy of MCP carrying
 the whole 600 uA of the source copy, where the core's MCP carries 350 uA. The
 copy is widened by 600/350, so it runs at the core's current density and its
 source at the core's level.
+
+Late gap thin once the chain was drawn
+--------------------------------------
+
+With the chain drawn as stacked inverters, the late gap still read 1.165 ns
+at ss_hot and 1.27 ns at ss_cold, while the early gap had 1.74 ns at ss_hot.
+The last of the four delay stages (d4) drives both NAND gates and their
+column, about three times the load of the other stages, and was the slowest
+stage, about 0.44 ns at ss_hot. It now has L = 0.3 um at the same W, which
+speeds it up by about 0.25 ns at ss_hot and 0.15 ns at ff_hot. In
+``signoff run signoff/sespa_phases.toml`` (extracted drivers, the gain network
+schematic as load) the least late gap is 1.410 ns (ss_hot) and the least early
+gap 0.953 ns (ff_hot), with the area unchanged.
