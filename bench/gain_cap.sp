@@ -116,9 +116,10 @@ let units_n_ff = ($sample_n + $feedback_n)*1e15
 let sum_cap_p_ff = $total_p*1e15 - units_p_ff
 let sum_cap_n_ff = $total_n*1e15 - units_n_ff
 let sum_cap_ff = (sum_cap_p_ff + sum_cap_n_ff + abs(sum_cap_p_ff - sum_cap_n_ff))/2
+let sum_cap_difference_ff = sum_cap_p_ff - sum_cap_n_ff
 let kit_units_ff = 10*$unit_ff
 let ratio_x4 = ($sample_p + $sample_n)/($feedback_p + $feedback_n)
-print kit_units_ff units_p_ff units_n_ff sum_cap_p_ff sum_cap_n_ff sum_cap_ff ratio_x4
+print kit_units_ff units_p_ff units_n_ff sum_cap_p_ff sum_cap_n_ff sum_cap_ff sum_cap_difference_ff ratio_x4
 
 * x1: g1 high and the cx phases low, so cx joins cf
 alter vg1 dc = $&high

@@ -151,15 +151,32 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 proc draw_row {kind segments ybase} {
-  global size pitch track band half_width tracks column_x track_span
+  global size pitch track band half_width tracks column_x track_span track_levels
   lassign [row_nets $segments] source_nets gate_nets tallest
   set ring_net [expr {$kind eq "p" ? "vdd" : "vss"}]
   if {$ring_net ni $source_nets} { lappend source_nets $ring_net }
 
   set y [expr {$ybase + $band + 0.65}]
-  foreach net $source_nets {
-    set source_y($net) $y
-    set y [expr {$y + $pitch}]
+  if {[info exists track_levels]} {
+    # a fixed order of source tracks; the nets of one entry share a level
+    foreach level $track_levels {
+      set present 0
+      foreach net $level {
+        if {$net in $source_nets} {
+          set source_y($net) $y
+          set present 1
+        }
+      }
+      if {$present} { set y [expr {$y + $pitch}] }
+    }
+    foreach net $source_nets {
+      if {![info exists source_y($net)]} { error "source net $net has no track level" }
+    }
+  } else {
+    foreach net $source_nets {
+      set source_y($net) $y
+      set y [expr {$y + $pitch}]
+    }
   }
   set diff_bottom [expr {$y - $pitch + 0.6}]
   set y [expr {$diff_bottom + $tallest + 1.035}]

@@ -5,15 +5,29 @@ start_cell sespa_gain
 # sampling and summing-node switches, gain.MNg for the x1 switch and both
 # bottom-plate shorts). The nfet switches are drawn one finger a device: at
 # L = 0.15 um the generator puts every other gate contact at the bottom,
-# where the source tracks run.
+# where the source tracks run. The pfet bottom-plate shorts are drawn as two
+# halves of gain.MPg, one on each side of the centre line.
 array set size {
   gain.MNi   {nfet_01v8_lvt 8 0.15 1}
   gain.MPi   {pfet_01v8_lvt 20 0.35 2}
   gain.MNg   {nfet_01v8_lvt 11 0.15 1}
   gain.MPg   {pfet_01v8_lvt 100 0.35 10}
+  gain.MPh   {pfet_01v8_lvt 50 0.35 5}
   gain.MNo   {nfet_01v8_lvt 10 0.15 1}
   gain.MPo   {pfet_01v8_lvt 220 0.35 20}
   gain.C     {cap_mim_m3_1 11 11 1}
+}
+
+# The cell is drawn as its left half and mirrored about x = 0, with the nets
+# of side p and side n exchanged, so that every net of one side sees the
+# same surroundings as its twin.
+array set twin {
+  sump sumn sumn sump bsp bsn bsn bsp bxp bxn bxn bxp
+  outp outn outn outp vinp vinn vinn vinp
+}
+proc twin_of {net} {
+  global twin
+  expr {[info exists twin($net)] ? $twin($net) : $net}
 }
 
 proc fingers {key source drain gate count {gap ""}} {
@@ -25,197 +39,245 @@ proc fingers {key source drain gate count {gap ""}} {
   return $segments
 }
 
-# capacitor array: a ring of dummies (D) around four rows of five units, rows
-# of side p above and below the two rows of side n. Cs1 (S), Cx (X) and Cf (F)
-# of each side share their centroid with the other side's.
-set pattern {
-  {D D D D D D D}
-  {D F S X S S D}
-  {D S S S S F D}
-  {D F X X X S D}
-  {D S X S X F D}
-  {D D D D D D D}
+proc mirrored {segment gap} {
+  lassign $segment key split strips gates
+  set swapped {}
+  foreach net [lreverse $strips] { lappend swapped [twin_of $net] }
+  list $key $split $swapped [lreverse $gates] $gap
 }
-set row_side {"" p n n p ""}
+
+# a row from its left half: the right half is the mirror image, and the
+# summing-node resets sit at the row ends, next to the summing-node columns
+proc mirrored_row {half key gate} {
+  global vss_x size
+  set right {}
+  set count [llength $half]
+  for {set k $count} {$k > 0} {incr k -1} {
+    set gap [expr {$k == $count ? 1.0 : [lindex $half $k 4]}]
+    lappend right [mirrored [lindex $half [expr {$k - 1}]] $gap]
+  }
+  set segments [concat $half $right]
+  set reset_width [segment_width $key [lindex $size($key) 3]]
+  set gap [expr {$vss_x - 1.0 - [row_content $segments] / 2.0 - $reset_width}]
+  set reset [folded $key vcmi sump $gate]
+  set segments [lreplace $segments 0 0 [lreplace [lindex $segments 0] 4 4 $gap]]
+  concat [list $reset] $segments [list [mirrored $reset $gap]]
+}
+
+# capacitor array: four columns of five units inside a ring of dummies. Each
+# row holds two units of one side on the left and their twins of the other
+# side on the right; side p takes the left half of rows 1 to 3 and the right
+# half of rows 4 and 5, so that the sides meet across one row boundary only.
+# Units of the left half, outer column first: Cs1 (S), Cx (X) and Cf (F).
+set half_pattern {{} {S S} {X F} {S X} {X F} {S S}}
+set left_side {"" p p p n n}
+set rows_y 7
+set columns_x 6
 array set plate_net {S bs X bx F out}
 
 # unit pitch: capm.11 keeps metal3 1.34 um from a foreign capm, and each
-# channel between columns carries four bottom-plate wires at 0.7 um
-set pitch_x 17.0
+# channel between columns carries up to five bottom-plate wires at 0.7 um
+set pitch_x 17.7
 set pitch_y 12.6
 set wire_pitch 0.7
-set columns_x [llength [lindex $pattern 0]]
-set rows_y [llength $pattern]
 proc unit_x {j} { global pitch_x columns_x; expr {($j - ($columns_x - 1) / 2.0) * $pitch_x} }
 
 # the generator's capm spans -6.23 to 4.77 um about its origin and -5.5 to
 # 5.5 um, its metal3 -6.43 to 6.43 um, its top plate metal4 -6.035 to
-# 4.575 um and the bottom plate's metal4 strip 5.93 to 6.41 um
+# 4.575 um and the bottom plate's metal4 strip 5.93 to 6.41 um; the units
+# of the right half are mirrored
 set capm_half 5.5
 set plate_half_x 6.43
 set plate_half_y 5.7
 set top_left -6.035
 set top_right 4.575
 
-# bottom-plate wires: the lower a unit sits, the nearer its wire runs to its
-# own column, so no tab crosses a wire
+# bottom-plate wires of the left half: the channel (by its left column) and
+# the slot in it. A unit wired to its left keeps the slots nearest its own
+# column for the lower rows, and so does one wired to its right, so no tab
+# crosses a wire.
+array set lane {
+  1,1 {0 2}  3,1 {0 3}  5,1 {0 4}
+  2,1 {1 1}  4,1 {1 0}
+  1,2 {1 2}  3,2 {1 3}  5,2 {1 4}
+  2,2 {2 1}  4,2 {2 0}
+}
 proc wire_x {i j} {
-  global wire_pitch
-  switch -- $i {
-    3 { set k 0; set left $j }
-    1 { set k 1; set left $j }
-    2 { set k 2; set left [expr {$j - 1}] }
-    4 { set k 3; set left [expr {$j - 1}] }
-  }
-  expr {[unit_x $left] + 7.08 + $k * $wire_pitch}
+  global lane wire_pitch
+  lassign $lane($i,$j) left slot
+  expr {[unit_x $left] + 7.08 + $slot * $wire_pitch}
 }
 
-# supply and summing-node columns beside the array
-set half_array [expr {[unit_x [expr {$columns_x - 1}]]}]
+# supply and summing-node columns beside the array; the outer summing-node
+# column of each edge reaches down to its reset, the inner one only to the
+# joints under the array
+set half_array [expr {-[unit_x 0]}]
 set vss_x [expr {$half_array + 7.82}]
 set vdd_x [expr {$half_array + 8.52}]
-set sum_x [expr {$half_array + 10.0}]
-set half_width [expr {$sum_x + 2.5}]
+set inner_x [expr {$half_array + 10.0}]
+set outer_x [expr {$half_array + 15.0}]
+set half_width [expr {$outer_x + 2.5}]
+set sum_x $outer_x
 
-# switch rows below the array, side p on the left, mirrored about the centre
+# switch rows below the array, side p on the left
 set longest_finger 11
-set segments_n [concat \
+set half_n [concat \
   [fingers gain.MNo vcm outp p1 10] \
   [fingers gain.MNg bxp outp g1 4] \
   [list [folded gain.MNi vinp bxp p1x]] \
   [list [folded gain.MNi vinp bsp p1]] \
-  [fingers gain.MNg bsp bsn p2 4] \
-  [fingers gain.MNg bxp bxn p2x 4] \
-  [list [folded gain.MNi vinn bsn p1]] \
-  [list [folded gain.MNi vinn bxn p1x]] \
-  [fingers gain.MNg outn bxn g1 4] \
-  [fingers gain.MNo outn vcm p1 10]]
-set segments_p [list \
+  [fingers gain.MNg bsp bsn p2 2] \
+  [fingers gain.MNg bxp bxn p2x 2]]
+set half_p [list \
   [folded gain.MPo vcm outp p1b] \
   [folded gain.MPg bxp outp g1b] \
   [folded gain.MPi vinp bxp p1xb] \
   [folded gain.MPi vinp bsp p1b] \
-  [folded gain.MPg bsp bsn p2b] \
-  [folded gain.MPg bxp bxn p2xb] \
-  [folded gain.MPi vinn bsn p1b] \
-  [folded gain.MPi vinn bxn p1xb] \
-  [folded gain.MPg bxn outn g1b] \
-  [folded gain.MPo vcm outn p1b]]
+  [folded gain.MPh bsp bsn p2b] \
+  [folded gain.MPh bxp bxn p2xb]]
+set segments_n [mirrored_row $half_n gain.MNi p1e]
+set segments_p [mirrored_row $half_p gain.MPi p1eb]
 
-# the summing-node resets sit at the row ends, next to the summing-node columns
-proc with_resets {segments key gate} {
-  global vss_x size
-  set reset_width [segment_width $key [lindex $size($key) 3]]
-  set gap [expr {$vss_x - 1.0 - [row_content $segments] / 2.0 - $reset_width}]
-  set first [lreplace [lindex $segments 0] 4 4 $gap]
-  concat [list [folded $key vcmi sump $gate]] [list $first] [lrange $segments 1 end] \
-    [list [folded $key vcmi sumn $gate $gap]]
+# source tracks: the twins of one-sided nets share a level. The nets that
+# cross the centre line lie between vcm and vcmi in the opposite order in
+# the two rows, so that each of them meets the same neighbours as its twin.
+set levels_n {{sump sumn} {vinp vinn} vcm outp bxp bsp bsn bxn outn vcmi vss}
+set levels_p {{sump sumn} {vinp vinn} vcm outn bxn bsn bsp bxp outp vcmi vdd}
+
+# metal3 columns of the rows: every clock and reference twice, in mirrored
+# groups under the inner array columns, the sampling phases innermost
+set group {vinp vcm vcmi g1 g1b p2x p2xb p2 p2b p1x p1xb p1 p1b p1e p1eb}
+set group_x [expr {-[unit_x 2]}]
+foreach side {-1 1} {
+  set index 0
+  foreach net $group {
+    set x [expr {$group_x - ([llength $group] - 1) / 2.0 * $column_pitch + $index * $column_pitch}]
+    if {$side > 0} { set net [twin_of $net] }
+    lappend column_x($net) [expr {$side * $x}]
+    incr index
+  }
 }
-set segments_n [with_resets $segments_n gain.MNi p1e]
-set segments_p [with_resets $segments_p gain.MPi p1eb]
-
-# metal3 columns of the rows: clocks in complementary pairs about the centre,
-# the sampling phases innermost, the early one first because it sets the
-# sampling instant of both sides
-place_columns {vinp vcm g1 p2x p2 p1x p1 p1e p1eb p1b p1xb p2b p2xb g1b vcmi vinn}
 foreach side {-1 1} {
   lappend column_x(vss) [expr {$side * $vss_x}]
+  lappend column_x(vdd) [expr {$side * $vdd_x}]
 }
-lappend column_x(vdd) [expr {-$vdd_x}]
-lappend column_x(sump) [expr {-$sum_x}]
-lappend column_x(sumn) $sum_x
+lappend column_x(sump) [expr {-$outer_x}]
+lappend column_x(sumn) $outer_x
 
 # one column for each unit's bottom plate
-for {set i 1} {$i <= 4} {incr i} {
-  for {set j 1} {$j <= 5} {incr j} {
-    set kind [lindex $pattern $i $j]
-    set net $plate_net($kind)[lindex $row_side $i]
-    lappend column_x($net) [wire_x $i $j]
+proc unit_net {i j mirror} {
+  global half_pattern left_side plate_net
+  set net $plate_net([lindex $half_pattern $i [expr {$j - 1}]])[lindex $left_side $i]
+  expr {$mirror < 0 ? [twin_of $net] : $net}
+}
+foreach mirror {1 -1} {
+  for {set i 1} {$i <= 5} {incr i} {
+    for {set j 1} {$j <= 2} {incr j} {
+      lappend column_x([unit_net $i $j $mirror]) [expr {$mirror * [wire_x $i $j]}]
+    }
   }
 }
 
+set track_levels $levels_n
 set ytop [draw_row n $segments_n 0]
+set track_levels $levels_p
 set ytop [draw_row p $segments_p [expr {$ytop + $row_gap}]]
 draw_columns
 
-# array
-set y_bottom_unit [expr {$ytop + 3.0 + $capm_half}]
+# array, above the two summing-node joints
+set joint_y [list [expr {$ytop + 4.5}] [expr {$ytop + 12.5}]]
+set y_bottom_unit [expr {$ytop + 23.0}]
 proc unit_y {i} { global y_bottom_unit pitch_y rows_y; expr {$y_bottom_unit + ($rows_y - 1 - $i) * $pitch_y} }
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
   w [lindex $size(gain.C) 1] l [lindex $size(gain.C) 2] m 1]
 for {set i 0} {$i < $rows_y} {incr i} {
   for {set j 0} {$j < $columns_x} {incr j} {
     box values [um [unit_x $j]] [um [unit_y $i]] [um [unit_x $j]] [um [unit_y $i]]
-    getcell $cell child 0 0
+    if {$j < $columns_x / 2} {
+      getcell $cell child 0 0
+    } else {
+      getcell $cell h child 0 0
+    }
   }
 }
 
-# bottom plates: a tab from the plate to the unit's own wire, which runs down
-# to its tracks in the switch rows
-for {set i 1} {$i <= 4} {incr i} {
-  for {set j 1} {$j <= 5} {incr j} {
-    set x [wire_x $i $j]
-    set xc [unit_x $j]
-    set y [unit_y $i]
-    set edge [expr {$x > $xc ? $xc + $plate_half_x : $xc - $plate_half_x}]
-    paint_box metal3 $edge [expr {$y - 0.2}] [expr {$x + ($x > $xc ? 0.15 : -0.15)}] [expr {$y + 0.2}]
-    set net $plate_net([lindex $pattern $i $j])[lindex $row_side $i]
-    set low [lindex [lsort -real $tracks($net)] 0]
-    paint_box metal3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$y + 0.2}]
-  }
-}
-
-# top plates: a metal4 tab beside each unit, clear of the top-plate contact,
-# holds a via4 (drawn 1.2 um square, which Magic fills with one 0.8 um cut)
-# under a metal5 strap along its own row, so a strap crosses no unit of the
-# other side. The straps of side p run out to the left, those of side n to
-# the right, onto a bus down to the summing-node resets.
+# each side of the centre line in the left half's coordinates, x times mirror
 set via_y 2.8
-for {set i 1} {$i <= 4} {incr i} {
-  set y [expr {[unit_y $i] + $via_y}]
-  set reach {}
-  for {set j 1} {$j <= 5} {incr j} {
-    set xc [expr {[unit_x $j] - 6.7}]
-    paint_box metal4 [expr {$xc - 0.79}] [expr {$y - 0.79}] [expr {[unit_x $j] + $top_left + 0.1}] [expr {$y + 0.79}]
-    via via4 $xc $y 0.6
-    lappend reach [expr {$xc - 0.79}] [expr {[unit_x $j] + $top_right}]
+foreach mirror {1 -1} {
+
+  # bottom plates: a tab from the plate to the unit's own wire, which runs
+  # down to its tracks in the switch rows
+  for {set i 1} {$i <= 5} {incr i} {
+    for {set j 1} {$j <= 2} {incr j} {
+      set x [wire_x $i $j]
+      set xc [unit_x $j]
+      set y [unit_y $i]
+      set edge [expr {$x > $xc ? $xc + $plate_half_x : $xc - $plate_half_x}]
+      paint_box metal3 [expr {$mirror * $edge}] [expr {$y - 0.2}] [expr {$mirror * ($x + ($x > $xc ? 0.15 : -0.15))}] [expr {$y + 0.2}]
+      set low [lindex [lsort -real $tracks([unit_net $i $j $mirror])] 0]
+      paint_box metal3 [expr {$mirror * ($x - 0.15)}] $low [expr {$mirror * ($x + 0.15)}] [expr {$y + 0.2}]
+    }
   }
-  set reach [lsort -real $reach]
-  if {[lindex $row_side $i] eq "p"} {
-    paint_box metal5 [expr {-$sum_x - 0.8}] [expr {$y - 0.8}] [lindex $reach end] [expr {$y + 0.8}]
-  } else {
-    paint_box metal5 [lindex $reach 0] [expr {$y - 0.8}] [expr {$sum_x + 0.8}] [expr {$y + 0.8}]
+
+  # top plates: a metal4 tab beside each unit, clear of the top-plate
+  # contact, holds a via4 (drawn 1.2 um square, which Magic fills with one
+  # 0.8 um cut) under a metal5 strap along its own half row, out to the
+  # summing-node column of its net on this edge
+  for {set i 1} {$i <= 5} {incr i} {
+    set y [expr {[unit_y $i] + $via_y}]
+    for {set j 1} {$j <= 2} {incr j} {
+      set xc [expr {[unit_x $j] - 6.7}]
+      paint_box metal4 [expr {$mirror * ($xc - 0.79)}] [expr {$y - 0.79}] [expr {$mirror * ([unit_x $j] + $top_left + 0.1)}] [expr {$y + 0.79}]
+      via via4 [expr {$mirror * $xc}] $y 0.6
+    }
+    set bus [expr {[lindex $left_side $i] eq "p" ? $outer_x : $inner_x}]
+    paint_box metal5 [expr {-$mirror * ($bus + 0.8)}] [expr {$y - 0.8}] [expr {$mirror * ([unit_x 2] + $top_right)}] [expr {$y + 0.8}]
+    via via4 [expr {-$mirror * $bus}] $y 0.6
   }
 }
 
-# summing-node buses from the resets up to the highest strap of their side,
-# with the pins on the cell's side edges
-foreach {net x i} [list sump [expr {-$sum_x}] 1 sumn $sum_x 2] {
+# summing-node columns on metal4: the outer ones from the resets' tracks,
+# the inner ones from the joints, each up to the highest strap of its net
+foreach mirror {1 -1} {
+  set x [expr {-$mirror * $outer_x}]
+  set net [expr {$mirror > 0 ? "sump" : "sumn"}]
   set y [lindex [lsort -real $tracks($net)] end]
-  set y_strap [expr {[unit_y $i] + $via_y}]
+  set y_strap [expr {[unit_y [lsearch $left_side p]] + $via_y}]
   via via3 $x $y 0.2
-  via metal4 $x $y 0.7
-  via via4 $x $y 0.6
-  paint_box metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y_strap + 0.8}]
-  box values [um [expr {$x - 0.8}]] [um [expr {$y_strap - 0.8}]] [um [expr {$x + 0.8}]] [um [expr {$y_strap + 0.8}]]
-  label $net c metal5
+  paint_box metal4 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y_strap + 0.7}]
+  box values [um [expr {$x - 0.7}]] [um [expr {$y_strap - 0.7}]] [um [expr {$x + 0.7}]] [um [expr {$y_strap + 0.7}]]
+  label $net c metal4
+
+  set x [expr {-$mirror * $inner_x}]
+  set net [twin_of $net]
+  set y_strap [expr {[unit_y [lsearch $left_side n]] + $via_y}]
+  paint_box metal4 [expr {$x - 0.7}] [expr {[lindex $joint_y 0] - 0.7}] [expr {$x + 0.7}] [expr {$y_strap + 0.7}]
+  box values [um [expr {$x - 0.7}]] [um [expr {$y_strap - 0.7}]] [um [expr {$x + 0.7}]] [um [expr {$y_strap + 0.7}]]
+  label $net c metal4
 }
 
-# dummies: each top plate shorted to its own bottom plate, the top row and
-# both side columns joined on metal3, the bottom row on metal4 over the
-# wires, and the side columns tied to the vss columns
+# joints under the array: each summing node joins its outer column on one
+# edge to its inner column on the other on metal5, crossing over the other
+# node's inner column
+foreach {net y} [list sump [lindex $joint_y 0] sumn [lindex $joint_y 1]] {
+  set mirror [expr {$net eq "sump" ? 1 : -1}]
+  set x1 [expr {-$mirror * $outer_x}]
+  set x2 [expr {$mirror * $inner_x}]
+  paint_box metal5 [expr {$x1 - $mirror * 0.8}] [expr {$y - 0.8}] [expr {$x2 + $mirror * 0.8}] [expr {$y + 0.8}]
+  via via4 $x1 $y 0.6
+  via via4 $x2 $y 0.6
+}
+
+# dummies: each top plate shorted to its own bottom plate, the top row
+# joined on metal3, the bottom row on metal4 over the wires, and the side
+# columns tied to the vss columns
 for {set i 0} {$i < $rows_y} {incr i} {
   for {set j 0} {$j < $columns_x} {incr j} {
-    if {[lindex $pattern $i $j] ne "D"} { continue }
+    if {$i > 0 && $i < $rows_y - 1 && $j > 0 && $j < $columns_x - 1} { continue }
+    set mirror [expr {$j < $columns_x / 2 ? 1 : -1}]
     set xc [unit_x $j]
     set y [unit_y $i]
-    paint_box metal4 [expr {$xc + $top_right - 0.1}] [expr {$y - 1.0}] [expr {$xc + 6.0}] [expr {$y + 1.0}]
-    if {$i == 0 && $j < $columns_x - 1} {
-      paint_box metal3 [expr {$xc + $plate_half_x}] [expr {$y - 0.5}] [expr {[unit_x [expr {$j + 1}]] - $plate_half_x}] [expr {$y + 0.5}]
-    }
-    if {$i == $rows_y - 1 && $j < $columns_x - 1} {
-      paint_box metal4 [expr {$xc + $top_right - 0.1}] [expr {$y - 1.0}] [expr {[unit_x [expr {$j + 1}]] + $top_left + 0.1}] [expr {$y + 1.0}]
-    }
+    paint_box metal4 [expr {$xc + $mirror * ($top_right - 0.1)}] [expr {$y - 1.0}] [expr {$xc + $mirror * 6.0}] [expr {$y + 1.0}]
     if {$j == 0 || $j == $columns_x - 1} {
       if {$i < $rows_y - 1} {
         paint_box metal3 [expr {$xc - 2.0}] [expr {$y - $plate_half_y}] [expr {$xc + 2.0}] [expr {[unit_y [expr {$i + 1}]] + $plate_half_y}]
@@ -225,19 +287,28 @@ for {set i 0} {$i < $rows_y} {incr i} {
     }
   }
 }
+set edge_x [unit_x [expr {$columns_x - 1}]]
+paint_box metal3 [expr {-$edge_x + $plate_half_x}] [expr {[unit_y 0] - 0.5}] [expr {$edge_x - $plate_half_x}] [expr {[unit_y 0] + 0.5}]
+paint_box metal4 [expr {-$edge_x + $top_right - 0.1}] [expr {[unit_y [expr {$rows_y - 1}]] - 1.0}] \
+  [expr {$edge_x - $top_right + 0.1}] [expr {[unit_y [expr {$rows_y - 1}]] + 1.0}]
 foreach side {-1 1} {
   set low [lindex [lsort -real $tracks(vss)] 0]
   paint_box metal3 [expr {$side * $vss_x - 0.15}] $low [expr {$side * $vss_x + 0.15}] [expr {[unit_y 0] + 0.5}]
 }
 
-# pins at the bottom edge, each on its column
+# pins at the bottom edge, on every column of a shared net and on the
+# bottom-plate wire of each output on its own side of the centre line
 set y_pin -1.5
 foreach net {vinp vinn vcm vcmi p1e p1eb p1 p1b p1x p1xb p2 p2b p2x p2xb g1 g1b outp outn vdd vss} {
-  set x [lindex $column_x($net) 0]
   set low [lindex [lsort -real $tracks($net)] 0]
-  paint_box metal3 [expr {$x - 0.15}] $y_pin [expr {$x + 0.15}] $low
-  box values [um [expr {$x - 0.15}]] [um $y_pin] [um [expr {$x + 0.15}]] [um [expr {$y_pin + 0.5}]]
-  label $net c metal3
+  set columns $column_x($net)
+  if {$net eq "outp"} { set columns [lindex [lsort -real $columns] 0] }
+  if {$net eq "outn"} { set columns [lindex [lsort -real $columns] end] }
+  foreach x $columns {
+    paint_box metal3 [expr {$x - 0.15}] $y_pin [expr {$x + 0.15}] $low
+    box values [um [expr {$x - 0.15}]] [um $y_pin] [um [expr {$x + 0.15}]] [um [expr {$y_pin + 0.5}]]
+    label $net c metal3
+  }
 }
 
 finish_cell
