@@ -46,22 +46,15 @@ proc mirrored {segment gap} {
   list $key $split $swapped [lreverse $gates] $gap
 }
 
-# a row from its left half: the right half is the mirror image, and the
-# summing-node resets sit at the row ends, next to the summing-node columns
-proc mirrored_row {half key gate} {
-  global vss_x size
+# a row from its left half, the right half being its mirror image
+proc mirrored_row {half} {
   set right {}
   set count [llength $half]
   for {set k $count} {$k > 0} {incr k -1} {
     set gap [expr {$k == $count ? 1.0 : [lindex $half $k 4]}]
     lappend right [mirrored [lindex $half [expr {$k - 1}]] $gap]
   }
-  set segments [concat $half $right]
-  set reset_width [segment_width $key [lindex $size($key) 3]]
-  set gap [expr {$vss_x - 1.0 - [row_content $segments] / 2.0 - $reset_width}]
-  set reset [folded $key vcmi sump $gate]
-  set segments [lreplace $segments 0 0 [lreplace [lindex $segments 0] 4 4 $gap]]
-  concat [list $reset] $segments [list [mirrored $reset $gap]]
+  concat $half $right
 }
 
 # capacitor array: four columns of five units inside a ring of dummies. Each
@@ -76,11 +69,17 @@ set columns_x 6
 array set plate_net {S bs X bx F out}
 
 # unit pitch: capm.11 keeps metal3 1.34 um from a foreign capm, and each
-# channel between columns carries up to five bottom-plate wires at 0.7 um
+# channel between columns carries up to five bottom-plate wires at 0.7 um.
+# The centre channel is wider by centre_gap for the summing-node columns.
 set pitch_x 17.7
 set pitch_y 12.6
 set wire_pitch 0.7
-proc unit_x {j} { global pitch_x columns_x; expr {($j - ($columns_x - 1) / 2.0) * $pitch_x} }
+set centre_gap 8.0
+proc unit_x {j} {
+  global pitch_x columns_x centre_gap
+  set x [expr {($j - ($columns_x - 1) / 2.0) * $pitch_x}]
+  expr {$x + ($x < 0 ? -$centre_gap : $centre_gap) / 2.0}
+}
 
 # the generator's capm spans -6.23 to 4.77 um about its origin and -5.5 to
 # 5.5 um, its metal3 -6.43 to 6.43 um, its top plate metal4 -6.035 to
@@ -108,18 +107,19 @@ proc wire_x {i j} {
   expr {[unit_x $left] + 7.08 + $slot * $wire_pitch}
 }
 
-# supply and summing-node columns beside the array; the outer summing-node
-# column of each edge reaches down to its reset, the inner one only to the
-# joints under the array
+# supply columns beside the array. In the centre channel, the inner
+# summing-node column of each side of the centre line runs from its reset to
+# the straps of rows 1 to 3, the outer one from the joints under the array
+# to the straps of rows 4 and 5.
 set half_array [expr {-[unit_x 0]}]
 set vss_x [expr {$half_array + 7.82}]
 set vdd_x [expr {$half_array + 8.52}]
-set inner_x [expr {$half_array + 10.0}]
-set outer_x [expr {$half_array + 15.0}]
-set half_width [expr {$outer_x + 2.5}]
-set sum_x $outer_x
+set half_width [expr {$vdd_x + 2.0}]
+set inner_x 1.7
+set outer_x 3.5
 
-# switch rows below the array, side p on the left
+# switch rows below the array, side p on the left, the summing-node resets
+# innermost
 set longest_finger 11
 set half_n [concat \
   [fingers gain.MNo vcm outp p1 10] \
@@ -127,22 +127,24 @@ set half_n [concat \
   [list [folded gain.MNi vinp bxp p1x]] \
   [list [folded gain.MNi vinp bsp p1]] \
   [fingers gain.MNg bsp bsn p2 2] \
-  [fingers gain.MNg bxp bxn p2x 2]]
+  [fingers gain.MNg bxp bxn p2x 2] \
+  [list [folded gain.MNi vcmi sump p1e]]]
 set half_p [list \
   [folded gain.MPo vcm outp p1b] \
   [folded gain.MPg bxp outp g1b] \
   [folded gain.MPi vinp bxp p1xb] \
   [folded gain.MPi vinp bsp p1b] \
   [folded gain.MPh bsp bsn p2b] \
-  [folded gain.MPh bxp bxn p2xb]]
-set segments_n [mirrored_row $half_n gain.MNi p1e]
-set segments_p [mirrored_row $half_p gain.MPi p1eb]
+  [folded gain.MPh bxp bxn p2xb] \
+  [folded gain.MPi vcmi sump p1eb]]
+set segments_n [mirrored_row $half_n]
+set segments_p [mirrored_row $half_p]
 
 # source tracks: the twins of one-sided nets share a level. The nets that
 # cross the centre line lie between vcm and vcmi in the opposite order in
 # the two rows, so that each of them meets the same neighbours as its twin.
-set levels_n {{sump sumn} {vinp vinn} vcm outp bxp bsp bsn bxn outn vcmi vss}
-set levels_p {{sump sumn} {vinp vinn} vcm outn bxn bsn bsp bxp outp vcmi vdd}
+set levels_n {{sump sumn} outp bxp bsp vcm bsn bxn outn {vinp vinn} vcmi vss}
+set levels_p {{sump sumn} outn bxn bsn vcm bsp bxp outp {vinp vinn} vcmi vdd}
 
 # metal3 columns of the rows: every clock and reference twice, in mirrored
 # groups under the inner array columns, the sampling phases innermost
@@ -161,8 +163,8 @@ foreach side {-1 1} {
   lappend column_x(vss) [expr {$side * $vss_x}]
   lappend column_x(vdd) [expr {$side * $vdd_x}]
 }
-lappend column_x(sump) [expr {-$outer_x}]
-lappend column_x(sumn) $outer_x
+lappend column_x(sump) [expr {-$inner_x}]
+lappend column_x(sumn) $inner_x
 
 # one column for each unit's bottom plate
 proc unit_net {i j mirror} {
@@ -179,14 +181,17 @@ foreach mirror {1 -1} {
 }
 
 set track_levels $levels_n
-set ytop [draw_row n $segments_n 0]
+set ytop_n [draw_row n $segments_n 0]
 set track_levels $levels_p
-set ytop [draw_row p $segments_p [expr {$ytop + $row_gap}]]
+set ytop [draw_row p $segments_p [expr {$ytop_n + $row_gap}]]
+
+# the summing nodes leave the rows on metal4, not in metal3 columns
+unset column_x(sump) column_x(sumn)
 draw_columns
 
 # array, above the two summing-node joints
-set joint_y [list [expr {$ytop + 4.5}] [expr {$ytop + 12.5}]]
-set y_bottom_unit [expr {$ytop + 23.0}]
+set joint_y [list [expr {$ytop + 2.5}] [expr {$ytop + 5.7}]]
+set y_bottom_unit [expr {$ytop + 13.2}]
 proc unit_y {i} { global y_bottom_unit pitch_y rows_y; expr {$y_bottom_unit + ($rows_y - 1 - $i) * $pitch_y} }
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
   w [lindex $size(gain.C) 1] l [lindex $size(gain.C) 2] m 1]
@@ -203,6 +208,7 @@ for {set i 0} {$i < $rows_y} {incr i} {
 
 # each side of the centre line in the left half's coordinates, x times mirror
 set via_y 2.8
+set y_pin -1.5
 foreach mirror {1 -1} {
 
   # bottom plates: a tab from the plate to the unit's own wire, which runs
@@ -221,56 +227,76 @@ foreach mirror {1 -1} {
 
   # top plates: a metal4 tab beside each unit, clear of the top-plate
   # contact, holds a via4 (drawn 1.2 um square, which Magic fills with one
-  # 0.8 um cut) under a metal5 strap along its own half row, out to the
-  # summing-node column of its net on this edge
+  # 0.8 um cut) under a metal5 strap along its own half row, in to the
+  # summing-node column of its net in the centre channel
   for {set i 1} {$i <= 5} {incr i} {
     set y [expr {[unit_y $i] + $via_y}]
+    set reach {}
     for {set j 1} {$j <= 2} {incr j} {
       set xc [expr {[unit_x $j] - 6.7}]
       paint_box metal4 [expr {$mirror * ($xc - 0.79)}] [expr {$y - 0.79}] [expr {$mirror * ([unit_x $j] + $top_left + 0.1)}] [expr {$y + 0.79}]
       via via4 [expr {$mirror * $xc}] $y 0.6
+      lappend reach [expr {$xc - 0.8}]
     }
-    set bus [expr {[lindex $left_side $i] eq "p" ? $outer_x : $inner_x}]
-    paint_box metal5 [expr {-$mirror * ($bus + 0.8)}] [expr {$y - 0.8}] [expr {$mirror * ([unit_x 2] + $top_right)}] [expr {$y + 0.8}]
+    set outer_end [lindex [lsort -real $reach] 0]
+    set bus [expr {[lindex $left_side $i] eq "p" ? $inner_x : $outer_x}]
+    paint_box metal5 [expr {$mirror * $outer_end}] [expr {$y - 0.8}] [expr {-$mirror * ($bus - 0.8)}] [expr {$y + 0.8}]
+    via metal4 [expr {-$mirror * $bus}] $y 0.7
     via via4 [expr {-$mirror * $bus}] $y 0.6
+  }
+
+  # inner summing-node column: from the pin through both rows' tracks up to
+  # the straps of rows 1 to 3
+  set x [expr {-$mirror * $inner_x}]
+  set net [expr {$mirror > 0 ? "sump" : "sumn"}]
+  set ys [lsort -real $tracks($net)]
+  foreach y $ys {
+    via metal3 $x $y 0.3
+    via2 $x $y
+    via via3 $x $y 0.2
+  }
+  set y_strap [expr {[unit_y [lsearch $left_side p]] + $via_y}]
+  paint_box metal4 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.3}] [expr {$y_strap + 0.7}]
+  paint_box metal3 [expr {$x - 0.15}] $y_pin [expr {$x + 0.15}] [lindex $ys 0]
+  box values [um [expr {$x - 0.15}]] [um $y_pin] [um [expr {$x + 0.15}]] [um [expr {$y_pin + 0.5}]]
+  label $net c metal3
+
+  # the clock tracks of each row pass under it: a metal3 shield between
+  # them, tied to the ring just above those tracks
+  foreach {row_top clocks} [list $ytop_n {p1e p1 p1x p2 p2x g1} $ytop {p1eb p1b p1xb p2b p2xb g1b}] {
+    set low $row_top
+    foreach clock $clocks { set low [expr {min($low, [lindex [lsort -real $tracks($clock)] 0])}] }
+    set y_ring [expr {$row_top - $band / 2.0}]
+    paint_box metal3 [expr {$x - 0.5}] [expr {$low - 0.45}] [expr {$x + 0.5}] [expr {$y_ring + 0.2}]
+    via1 $x $y_ring
+    via metal2 $x $y_ring 0.2
+    via2 $x $y_ring
+  }
+
+  # outer summing-node column: from the joints up to the straps of rows 4
+  # and 5
+  set x [expr {-$mirror * $outer_x}]
+  set y_strap [expr {[unit_y [lsearch $left_side n]] + $via_y}]
+  paint_box metal4 [expr {$x - 0.3}] [expr {[lindex $joint_y 0] - 0.7}] [expr {$x + 0.3}] [expr {$y_strap + 0.7}]
+}
+
+# joints under the array: each summing node joins its inner column on one
+# side of the centre line to its outer column on the other on metal5,
+# crossing over the other node's inner column
+foreach {net y} [list sump [lindex $joint_y 0] sumn [lindex $joint_y 1]] {
+  set mirror [expr {$net eq "sump" ? 1 : -1}]
+  set x1 [expr {-$mirror * $inner_x}]
+  set x2 [expr {$mirror * $outer_x}]
+  paint_box metal5 [expr {$x1 - $mirror * 0.8}] [expr {$y - 0.8}] [expr {$x2 + $mirror * 0.8}] [expr {$y + 0.8}]
+  foreach x [list $x1 $x2] {
+    via metal4 $x $y 0.7
+    via via4 $x $y 0.6
   }
 }
 
-# summing-node columns on metal4: the outer ones from the resets' tracks,
-# the inner ones from the joints, each up to the highest strap of its net
-foreach mirror {1 -1} {
-  set x [expr {-$mirror * $outer_x}]
-  set net [expr {$mirror > 0 ? "sump" : "sumn"}]
-  set y [lindex [lsort -real $tracks($net)] end]
-  set y_strap [expr {[unit_y [lsearch $left_side p]] + $via_y}]
-  via via3 $x $y 0.2
-  paint_box metal4 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y_strap + 0.7}]
-  box values [um [expr {$x - 0.7}]] [um [expr {$y_strap - 0.7}]] [um [expr {$x + 0.7}]] [um [expr {$y_strap + 0.7}]]
-  label $net c metal4
-
-  set x [expr {-$mirror * $inner_x}]
-  set net [twin_of $net]
-  set y_strap [expr {[unit_y [lsearch $left_side n]] + $via_y}]
-  paint_box metal4 [expr {$x - 0.7}] [expr {[lindex $joint_y 0] - 0.7}] [expr {$x + 0.7}] [expr {$y_strap + 0.7}]
-  box values [um [expr {$x - 0.7}]] [um [expr {$y_strap - 0.7}]] [um [expr {$x + 0.7}]] [um [expr {$y_strap + 0.7}]]
-  label $net c metal4
-}
-
-# joints under the array: each summing node joins its outer column on one
-# edge to its inner column on the other on metal5, crossing over the other
-# node's inner column
-foreach {net y} [list sump [lindex $joint_y 0] sumn [lindex $joint_y 1]] {
-  set mirror [expr {$net eq "sump" ? 1 : -1}]
-  set x1 [expr {-$mirror * $outer_x}]
-  set x2 [expr {$mirror * $inner_x}]
-  paint_box metal5 [expr {$x1 - $mirror * 0.8}] [expr {$y - 0.8}] [expr {$x2 + $mirror * 0.8}] [expr {$y + 0.8}]
-  via via4 $x1 $y 0.6
-  via via4 $x2 $y 0.6
-}
-
 # dummies: each top plate shorted to its own bottom plate, the top row
-# joined on metal3, the bottom row on metal4 over the wires, and the side
-# columns tied to the vss columns
+# joined on metal3, each half of the bottom row on metal4 over the wires,
+# and the side columns tied to the vss columns
 for {set i 0} {$i < $rows_y} {incr i} {
   for {set j 0} {$j < $columns_x} {incr j} {
     if {$i > 0 && $i < $rows_y - 1 && $j > 0 && $j < $columns_x - 1} { continue }
@@ -289,8 +315,10 @@ for {set i 0} {$i < $rows_y} {incr i} {
 }
 set edge_x [unit_x [expr {$columns_x - 1}]]
 paint_box metal3 [expr {-$edge_x + $plate_half_x}] [expr {[unit_y 0] - 0.5}] [expr {$edge_x - $plate_half_x}] [expr {[unit_y 0] + 0.5}]
-paint_box metal4 [expr {-$edge_x + $top_right - 0.1}] [expr {[unit_y [expr {$rows_y - 1}]] - 1.0}] \
-  [expr {$edge_x - $top_right + 0.1}] [expr {[unit_y [expr {$rows_y - 1}]] + 1.0}]
+foreach side {-1 1} {
+  paint_box metal4 [expr {$side * ($edge_x - $top_right + 0.1)}] [expr {[unit_y [expr {$rows_y - 1}]] - 1.0}] \
+    [expr {$side * (-[unit_x 2] + 6.0)}] [expr {[unit_y [expr {$rows_y - 1}]] + 1.0}]
+}
 foreach side {-1 1} {
   set low [lindex [lsort -real $tracks(vss)] 0]
   paint_box metal3 [expr {$side * $vss_x - 0.15}] $low [expr {$side * $vss_x + 0.15}] [expr {[unit_y 0] + 0.5}]
@@ -298,7 +326,6 @@ foreach side {-1 1} {
 
 # pins at the bottom edge, on every column of a shared net and on the
 # bottom-plate wire of each output on its own side of the centre line
-set y_pin -1.5
 foreach net {vinp vinn vcm vcmi p1e p1eb p1 p1b p1x p1xb p2 p2b p2x p2xb g1 g1b outp outn vdd vss} {
   set low [lindex [lsort -real $tracks($net)] 0]
   set columns $column_x($net)
