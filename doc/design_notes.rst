@@ -828,3 +828,39 @@ speeds it up by about 0.25 ns at ss_hot and 0.15 ns at ff_hot. In
 ``signoff run signoff/sespa_phases.toml`` (extracted drivers, the gain network
 schematic as load) the least late gap is 1.410 ns (ss_hot) and the least early
 gap 0.953 ns (ff_hot), with the area unchanged.
+
+Gain network sides not alike
+----------------------------
+
+In the first drawing of ``sespa_gain`` the rows of side p stood on the edge of
+the array and those of side n inside it, the top-plate straps of one side ran
+left and those of the other right, and the switch rows were not mirrored. In
+the extracted network sump carried 66.3 fF besides Cs and Cf and sumn 60.7 fF
+at tt. With every leaf extracted, the x1 small step of the ``model`` bench
+then showed an overshoot of +27 uV at 20 ns that decayed with about 25 ns,
+and the model's fit stopped at it ("does not settle as one pole"): a
+common-mode movement of the outputs turns into a differential error through
+the unequal feedback factors. A scratch run with 5.6 fF added to sumn cut the
+tail to about 7 uV, and a run with vpsrc held by 1 uF left it unchanged, which
+placed the cause in the gain network. The cell is now drawn as its left half
+and the mirror of it with the nets exchanged: a 4-column by 5-row array in a
+ring of dummies, straps of each half row into summing-node columns in a
+centre channel, mirrored switch rows with the summing-node resets innermost,
+and two columns and pins for every net that both halves use. The summing
+nodes now differ by 0.23 fF to 0.29 fF over the five corners, and every
+twin pair of nets is within 0.7 %. The odd unit counts of Cs1 and Cx cannot
+centre exactly under this symmetry, so Cs1 of each side sits 6.1 um from the
+centre and Cx 4.3 um, on opposite sides, which cancels a linear gradient in
+the differential gain to first order.
+
+Summing-node columns at the cell edges
+--------------------------------------
+
+The first mirrored cut ran the summing-node columns at the cell edges with
+joints across the whole width, and the summing-node row read 126 fF, then
+98 fF, against 100 fF. Metal5 along 115 um joints and 100 um edge columns adds
+its perimeter capacitance to the substrate, and the parallel joints add
+coupling between sump and sumn. The columns now stand in a centre channel 8 um
+wider, with the resets innermost and 5 um joints, and the row reads 70.1 fF at
+worst (ss_hot). A full-width metal4 bar across the bottom dummy row shorted
+both centre columns to vss on the way and is now split into halves.
