@@ -719,3 +719,148 @@ building its prerequisites, and every row of the extracted core gave no value
 rewrote the layout while signoff read it. The run was repeated alone. A run
 beside it now calls ``tools/linearity_report.py`` directly, after the layout
 is built.
+
+Gain network switches at the shortest channel
+---------------------------------------------
+
+The first drawing of ``sespa_gain`` shorted switch gates to outp and vcm in
+LVS. At L = 0.15 um with more than one finger, the kit's generator widens the
+finger pitch to 0.48 um and puts every other gate contact at the bottom of the
+device, where the row procs run the source and drain tracks. The short-gate
+switches are now drawn as one-finger devices side by side, which LVS merges
+into the schematic's multi-finger devices, and the row procs are unchanged.
+
+Top plates of the gain network floating
+---------------------------------------
+
+LVS first found 6 capacitors where the schematic has 20. A via4 drawn 0.8 um
+square got no cut in the GDS, so most top plates were on no net. Via4 is now
+drawn 1.2 um square, on a metal4 tab beside each unit, since it cannot sit
+over the MIM top-plate contact.
+
+Summing-node load lopsided
+--------------------------
+
+With the top-plate straps in the gaps beside the dummy rows, the extracted
+network read 50 fF from sump to vss against 24 fF for sumn. The straps now run
+along their own rows, over their own units only, and the summing-node pins sit
+on the side edges, which gives 36 fF and 31 fF to vss and 66 fF and 61 fF in
+the summing-node row of ``signoff/sespa_gain.toml`` at tt.
+
+Charge ratio read with one side driven
+--------------------------------------
+
+The first cut of the gain network's bench drove one side alone and read a
+charge ratio of 3.871 in x4 and 0.986 in x1, because outp couples into the
+floating bottom-plate node. The bench now drives both sides apart, as the
+amplifier does, and reads 4.002 and 1.000.
+
+Extracted MIM units larger than the kit's model
+-----------------------------------------------
+
+Magic's extraction of a generated cap_mim_m3_1 unit adds 11.4 fF between the
+plates and 1.1 fF from the top plate to the substrate to the model's own
+capacitance, measured on a lone unit. The ten units of a summing node read
+2607.8 fF extracted against 2486.4 fF for ten kit units, so a row that
+subtracted ten kit units read 188 fF and 180 fF. The summing-node row
+therefore reads Cs and Cf at the network's own ports (inputs driven apart in
+phi1, outputs driven apart in phi2) and prints the kit-unit figure beside it
+(``kit_units_ff``). The ratio of Cs to Cf is unchanged.
+
+Driver gates shorted to their source stubs
+------------------------------------------
+
+The first drawing of ``sespa_phases`` shorted vdd to vss. The kit's generator
+puts the gate contacts of a multi-finger device shorter than 0.26 um
+alternately on top and at the bottom, and the bottom ones landed on the
+source stubs of the row procs. Every L = 0.15 um finger of the drivers is now
+a one-finger device, mirrored to face its neighbour, as in the gain network.
+
+Delay chain too slow once drawn in rows
+---------------------------------------
+
+The four long-channel delay stages of the late phase (W = 0.42 um and
+0.84 um, L = 0.5 um) were sized on the schematic with no wire load. Drawn in
+the rows of the shared procs, each of their nodes carried 5 fF to 14 fF of
+wiring, about as much as its gate load, which doubled every stage delay, so
+the late gap of the extracted drivers read -0.42 ns at tt and 0.09 ns at
+ss_hot against at least 1.0 ns. The chain and the light p1x stages are now
+drawn as stacked inverters with short straps (about 2 fF a node), and the two
+NAND gates have a row pair of their own under the chain. The late gap of the
+extracted drivers then reads 1.165 ns at ss_hot, the least of the five
+corners, in ``signoff run signoff/sespa_phases.toml``, against 1.82 ns on the
+schematic.
+
+Driver columns through the blocks' straps
+-----------------------------------------
+
+Metal3 columns of the drivers ran through the metal3 drain straps of the
+blocks, which shorted p1x to an inner node of the gain4 buffer, and a via2
+stacked on a via1 broke via2.4a and via2.5. The columns now keep 0.8 um from
+the straps, and via2 stands beside via1 on each drain.
+
+Fault build opened a driver node
+--------------------------------
+
+The first layout half of the ``p1e_from_late_phase`` fault opened node d4 and
+failed LVS instead of the phase row, because a metal2 link from a drain to its
+column did not reach the drain when the column lay on its left. Each link now
+spans both sides of its drain and gates, and the fault keeps LVS matched and
+fails phase_early at all five corners.
+
+Bias row at the wrong current density
+-------------------------------------
+
+The first vcasp load of the bias generator's row was one copy of MCP carrying
+the whole 600 uA of the source copy, where the core's MCP carries 350 uA. The
+copy is widened by 600/350, so it runs at the core's current density and its
+source at the core's level.
+
+Late gap thin once the chain was drawn
+--------------------------------------
+
+With the chain drawn as stacked inverters, the late gap still read 1.165 ns
+at ss_hot and 1.27 ns at ss_cold, while the early gap had 1.74 ns at ss_hot.
+The last of the four delay stages (d4) drives both NAND gates and their
+column, about three times the load of the other stages, and was the slowest
+stage, about 0.44 ns at ss_hot. It now has L = 0.3 um at the same W, which
+speeds it up by about 0.25 ns at ss_hot and 0.15 ns at ff_hot. In
+``signoff run signoff/sespa_phases.toml`` (extracted drivers, the gain network
+schematic as load) the least late gap is 1.410 ns (ss_hot) and the least early
+gap 0.953 ns (ff_hot), with the area unchanged.
+
+Gain network sides not alike
+----------------------------
+
+In the first drawing of ``sespa_gain`` the rows of side p stood on the edge of
+the array and those of side n inside it, the top-plate straps of one side ran
+left and those of the other right, and the switch rows were not mirrored. In
+the extracted network sump carried 66.3 fF besides Cs and Cf and sumn 60.7 fF
+at tt. With every leaf extracted, the x1 small step of the ``model`` bench
+then showed an overshoot of +27 uV at 20 ns that decayed with about 25 ns,
+and the model's fit stopped at it ("does not settle as one pole"): a
+common-mode movement of the outputs turns into a differential error through
+the unequal feedback factors. A scratch run with 5.6 fF added to sumn cut the
+tail to about 7 uV, and a run with vpsrc held by 1 uF left it unchanged, which
+placed the cause in the gain network. The cell is now drawn as its left half
+and the mirror of it with the nets exchanged: a 4-column by 5-row array in a
+ring of dummies, straps of each half row into summing-node columns in a
+centre channel, mirrored switch rows with the summing-node resets innermost,
+and two columns and pins for every net that both halves use. The summing
+nodes now differ by 0.23 fF to 0.29 fF over the five corners, and every
+twin pair of nets is within 0.7 %. The odd unit counts of Cs1 and Cx cannot
+centre exactly under this symmetry, so Cs1 of each side sits 6.1 um from the
+centre and Cx 4.3 um, on opposite sides, which cancels a linear gradient in
+the differential gain to first order.
+
+Summing-node columns at the cell edges
+--------------------------------------
+
+The first mirrored cut ran the summing-node columns at the cell edges with
+joints across the whole width, and the summing-node row read 126 fF, then
+98 fF, against 100 fF. Metal5 along 115 um joints and 100 um edge columns adds
+its perimeter capacitance to the substrate, and the parallel joints add
+coupling between sump and sumn. The columns now stand in a centre channel 8 um
+wider, with the resets innermost and 5 um joints, and the row reads 70.1 fF at
+worst (ss_hot). A full-width metal4 bar across the bottom dummy row shorted
+both centre columns to vss on the way and is now split into halves.
