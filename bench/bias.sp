@@ -6,10 +6,11 @@ vcm vcm 0 0.85
 
 xdut ibias vtail vcmi vpsrc vnsnk vcasn vcasp vdd 0 sespa_bias
 
-* design values from the device ratios: the tail copies the 120 uA vtail leg
-* at 80/19.2, the sources copy the 20 uA vpsrc leg at 500/16.67 and the sinks
-* (MKP and MFP, 239 um) copy the 120 uA vnsnk leg at 239/82.2
-.param tail_design=500u source_design=599.88u sink_design=348.91u
+* design values from the device ratios: the tail (80/1) copies the 120 uA
+* vtail leg, six tail units of 3.2/1, at 80/19.2; the sources (750/1) copy the
+* 20 uA vpsrc leg at 750/25; the sinks (MKP and MFP, 217.49/3) copy the 120 uA
+* vnsnk leg, six sink units of 12.465/3, at 217.49/74.79
+.param tail_design=500u source_design=600u sink_design=348.96u
 .csparam tail_design={tail_design}
 .csparam source_design={source_design}
 .csparam sink_design={sink_design}
@@ -18,7 +19,7 @@ xdut ibias vtail vcmi vpsrc vnsnk vcasn vcasp vdd 0 sespa_bias
 * the fold node, which is MCP's source level in the core
 esource source_level 0 xdut.pa 0 1
 vsource source_drain source_level 0
-xsource source_drain vpsrc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=500 nf=30
+xsource source_drain vpsrc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=750 nf=60
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -26,11 +27,11 @@ xsource source_drain vpsrc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=500 nf=30
 * vnsnk: MKP and MFP with their drains at ka
 esink sink_level 0 xdut.ka 0 1
 vsink sink_level sink_drain 0
-xsink sink_drain vnsnk 0 0 sky130_fd_pr__nfet_01v8 L=3 W=185 nf=13
+xsink sink_drain vnsnk 0 0 sky130_fd_pr__nfet_01v8 L=3 W=168.35 nf=13
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xsinksteered sink_drain vnsnk 0 0 sky130_fd_pr__nfet_01v8 L=3 W=54 nf=4
+xsinksteered sink_drain vnsnk 0 0 sky130_fd_pr__nfet_01v8 L=3 W=49.14 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -49,7 +50,7 @@ xtail tail_drain vtail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=25
 * vcasp: MSP under MCP, output at vcm. In the core MCP carries what the input
 * pair leaves of the source current (350 of 600 uA), so the copy is widened
 * by 600/350 to sit at the same current density and fold level.
-xcasp_source casp_fold vpsrc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=500 nf=30
+xcasp_source casp_fold vpsrc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=750 nf=60
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -60,11 +61,11 @@ xcasp casp_out vcasp casp_fold vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=822.86 n
 vcasp_out casp_out vcm 0
 
 * vcasn: MKP and MFP under MNP, output at vcm
-xcasn_sink casn_fold vnsnk 0 0 sky130_fd_pr__nfet_01v8 L=3 W=185 nf=13
+xcasn_sink casn_fold vnsnk 0 0 sky130_fd_pr__nfet_01v8 L=3 W=168.35 nf=13
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xcasn_steered casn_fold vnsnk 0 0 sky130_fd_pr__nfet_01v8 L=3 W=54 nf=4
+xcasn_steered casn_fold vnsnk 0 0 sky130_fd_pr__nfet_01v8 L=3 W=49.14 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -80,19 +81,19 @@ xcmi_tail cmi_tail vtail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=25
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xcmi_1a cmi_drain vcmi cmi_tail 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=2
+xcmi_1a cmi_drain vcmi cmi_tail 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=80 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xcmi_1b cmi_drain vcmi cmi_tail 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=2
+xcmi_1b cmi_drain vcmi cmi_tail 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=80 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xcmi_2a cmi_drain vcmi cmi_tail 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=2
+xcmi_2a cmi_drain vcmi cmi_tail 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=80 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xcmi_2b cmi_drain vcmi cmi_tail 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=2
+xcmi_2b cmi_drain vcmi cmi_tail 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=80 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

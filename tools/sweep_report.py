@@ -205,8 +205,9 @@ def crossings_report(results, corners):
         "",
         "Each block's shortest bench was run once with ``signoff sim`` at the crossings of "
         "the specification's ranges that the locked corners do not hold, on the netlists of "
-        "the sign-off configuration: the drawn core extracted, the other blocks and the "
-        "benches built of the leaf cells as schematics. The corners are those of "
+        "their configuration: every leaf extracted for the whole-amplifier benches, and "
+        "for headroom the leaf schematics with the leaves' extracted wiring (its "
+        "configuration probes devices by name). The corners are those of "
         "bench/crossing_corners.toml: " + ", ".join(corners) + ".",
         "",
     ]
@@ -244,7 +245,7 @@ def mismatch_report(results, bounds, samples):
         "========",
         "",
         f"Each bench was run with ``signoff sim`` over {samples} fixed-seed mismatch samples "
-        "at tt, on the netlists of the sign-off configuration (the drawn core extracted). "
+        "at tt, on the netlists of the sign-off configuration (every leaf extracted). "
         "The worst sample is the one nearer the bound of the row that judges the figure "
         "(locked or the project's), and the last column says whether every sample is within "
         "it.",
