@@ -150,7 +150,9 @@ def test_kept_log_of_another_command_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep_report, "ROOT", tmp_path)
     log = sweep_report.sim_log("settle", "tt")
     log.parent.mkdir(parents=True)
-    log.write_text("signoff sim signoff/sespa.toml settle --corner tt\nsettle tt: error_mv=0.1\n")
+    command = " ".join(sweep_report.sim_command("signoff/sespa.toml", "settle", "tt"))
+    assert command.startswith("signoff sim signoff/sespa.toml settle --corner tt --out ")
+    log.write_text(command + "\nsettle tt: error_mv=0.1\n")
     with pytest.raises(ReportError, match="another command"):
         sweep_report.kept_sim("signoff/sespa.toml", "settle", "tt", 30)
     assert "error_mv=0.1" in sweep_report.kept_sim("signoff/sespa.toml", "settle", "tt")

@@ -146,7 +146,10 @@ def bound_text(bound):
 
 
 def sim_command(config, bench, corner, samples=None):
-    command = ["signoff", "sim", config, bench, "--corner", corner]
+    # a run folder for each job, so that the same bench at two corners can run
+    # side by side
+    out = f"build/sweep/runs/{Path(config).stem}.{bench}.{corner}"
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", out]
     if samples:
         command += ["--samples", str(samples)]
     return command
