@@ -111,7 +111,10 @@ VIEWS := settle=extracted settle_45ns=extracted dc_gain=extracted \
 	booster_stability=schematic booster_above_bandwidth=schematic \
 	booster_below_folding_pole=schematic settle_model=model \
 	"model_agreement=model against extracted" sfdr=model cm_error=extracted \
-	headroom=extracted phase_early=schematic phase_late=schematic
+	noise_margin=extracted offset_margin=extracted booster_margin=schematic \
+	power_budget=extracted "model_agreement_30ns=model against extracted" \
+	"model_agreement_45ns=model against extracted" phase_early=extracted \
+	phase_late=extracted
 
 define characteristics
 	@test -s $(SIGNOFF_RUN)/values.csv || { echo "no $(SIGNOFF_RUN)/values.csv: run make test first" >&2; exit 1; }

@@ -864,3 +864,40 @@ coupling between sump and sumn. The columns now stand in a centre channel 8 um
 wider, with the resets innermost and 5 um joints, and the row reads 70.1 fF at
 worst (ss_hot). A full-width metal4 bar across the bottom dummy row shorted
 both centre columns to vss on the way and is now split into halves.
+
+Stacked references against the output common mode
+--------------------------------------------------
+
+The vtail and vnsnk legs of ``sespa_bias`` carry 120 uA each, in six
+parallel units, since they were widened for the output common mode's spread
+(Tail and sink references against the output common mode), and the bias
+generator draws 311 uA in all. Running both legs at 20 uA on the same area
+would save about 0.36 mW, and the project's power_budget row (at most 2.9 mW
+at tt) needs it. Each reference and its source copy were made a stack of
+devices in series, whose W/L is that of one unit on several units of area.
+Three attempts, each recorded in full in the row's out_of_reach records
+(``doc/attempts``):
+
+1. Three devices a stack, each three units wide: ``signoff run
+   signoff/sespa_bias.toml`` read bias_currents 4.05 % to 10.57 % over the
+   corners (at most 5 %). The upper devices of a stack sit above the rail
+   with their body at the rail, so their threshold rises by the body effect,
+   and more so when hot.
+2. The same stacks widened for it (NMOS about 3.3 units, PMOS 3.15 units):
+   bias_currents within 3.8 %, power 2.867 mW at tt, but the headroom row in
+   ``signoff/sespa_leaves.toml`` fell to 45.5 mV at ss_cold and 41.5 mV at
+   ff_hot. The tail and sink currents still swing by about 3.5 % together
+   over temperature; the CMFB takes the difference from its steered share of
+   the sinks (61 uA where 79 uA are meant at ss_hot), and the output common
+   mode moves with it, towards the sources when cold and towards the NMOS
+   cascodes when hot.
+3. Two devices a stack, two units wide, on a scratch netlist: the swing is a
+   third smaller, and the headroom row reads 55.2 mV at ss_hot and 53.6 mV
+   at ff_hot but 44.7 mV at ss_cold, with less matching area than today.
+
+None holds the headroom row, which had been met, so the legs stay at 120 uA
+in six parallel units, and power_budget stands in ``signoff/pending`` at
+3.23 mW. A reference that meets both would need a stack free of the body
+effect (PMOS devices each in a well of its own, and no such choice for the
+NMOS), or a CMFB share large enough that a few per cent of tail and sink
+current no longer moves the common mode.

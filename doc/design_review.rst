@@ -239,3 +239,134 @@ whose fix is not built yet says so, and its item stands in
        locked offset row says so.
      - ``offset`` over 30 samples and ``noise`` at every corner in
        ``signoff run signoff/sespa.toml``, on the extracted core.
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was reviewed on its sources and on runs of its own
+benches. No locked row was broken; each finding costs margin or misstates a
+result. The targets are rows of the project's own in ``signoff/sespa.toml``,
+or in ``signoff/sespa_leaves.toml`` where a bench probes devices by name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R22
+     - model_agreement compares the errors at 80 ns, where model and
+       transistors both sit near 1 uV, so any model that settles passes; the
+       time constant was fitted on small steps, and the large step settles
+       more slowly between 30 ns and 45 ns.
+     - medium
+     - The ``model`` bench holds a large x4 step of its own and fits the
+       slow pole and the doublet from it; it prints the difference of model
+       and transistors at 30 ns and 45 ns in percent of the transistors'
+       error.
+     - model_agreement_30ns and model_agreement_45ns, at most 25 %, at every
+       corner; ``tests/test_model.py`` for the percentage.
+   * - R23
+     - The pcas booster's unity-gain frequency was 1.28 times the x1
+       closed-loop bandwidth at ss_hot_rclow, against the plan's 1.5.
+     - medium
+     - pcas booster input pair at 60 uA a side and its tail at 80 uA, the
+       ncas booster at 100 uA with its sinks at 70 uA, loads to match.
+     - booster_margin, at least 1.5, at every corner.
+   * - R24
+     - The split of the output swing between sources and cascodes moved with
+       corner, because the cascode-gate diodes MP1 and MK1 did not follow the
+       sources and sinks; 19.1 mV of the project's 50 mV headroom were left
+       at the crossing ff_hot_lowv.
+     - medium
+     - Sources and every vpsrc copy half as wide again, MP1 retrimmed, MK1 a
+       standard-vt device near square so that vcasn follows the sink Vdsat.
+     - headroom in ``signoff/sespa_leaves.toml`` at every corner, and at the
+       crossings of ``make crossings`` (``doc/crossings.rst``); the crossing
+       stands in ``signoff/pending`` while it is missed.
+   * - R25
+     - Noise was 9.40 against 10 nV/rtHz, nearly all thermal, from the sinks,
+       the pair and the sources.
+     - medium
+     - Input devices at W = 80 um, nf = 4 each (gate 0.35 pF a side, inside
+       the 0.4 pF budget), sinks narrowed to a higher Vdsat.
+     - noise_margin, at most 8.8 nV/rtHz, at every corner; settle at ss_hot.
+   * - R26
+     - Offset sigma was 1.93 mV over 30 samples, about 80 % of it from the
+       input pair.
+     - medium
+     - The wider pair of R25.
+     - offset_margin, sigma at most 1.75 mV over the 30 samples at tt.
+   * - R27
+     - The bias generator draws 311 uA, its vtail and vnsnk legs 120 uA each.
+     - low
+     - Three attempts to run both legs at 20 uA with stacked units missed
+       (design notes, Stacked references against the output common mode);
+       the legs stay at 120 uA.
+     - power_budget, at most 2.9 mW at tt, stands in ``signoff/pending`` with
+       its figure.
+   * - R28
+     - The core's rings span the width of its widest row, and the input pair
+       is one row, not the plan's two-by-two array.
+     - medium
+     - Not built in this revision: the core keeps its floorplan.
+     - ``sespa_core_floorplan`` in ``signoff/pending``.
+   * - R29
+     - The pending row settle_tail_probe did not say exactly which probe
+       signoff leaves unrenamed.
+     - low
+     - The row is restated, and ``settle`` prints the tail level as op_tail
+       through its extracted name.
+     - settle at every corner.
+   * - R30
+     - The noise bench printed no share for each device.
+     - low
+     - ``noise`` prints the six largest shares at 1 MHz with their cell,
+       device, terminals and view (``tools/sespa_noise.py``).
+     - noise at every corner; ``tests/test_noise.py``.
+   * - R31
+     - The datasheet called the tail after the fast settling the doublet of
+       the gain boosting, which was not shown.
+     - low
+     - The tail was traced to the recovery of the vpsrc bias line (design
+       notes, Slow tail after the large step), and the datasheet says so.
+     - settle at every corner prints tail_tau_ns and tail_60ns_uv.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The rows of this review that bear on drawing every block. R32, R34 and R36
+belong to the power-down, the x2 range and the macro, which this revision
+does not build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R33
+     - With every leaf extracted, device probes find nothing, and a fault
+       that patches only a schematic leaves the extracted leaf unchanged.
+     - high
+     - The headroom bench and row moved to ``signoff/sespa_leaves.toml``, of
+       kind models on the leaf schematics with the leaves' extracted wiring;
+       each fault in a drawn leaf patches its schematic and its layout script
+       together (``make netlists layout``); the bias row reads output currents
+       through 0 V sources.
+     - headroom in the leaves configuration at every corner; each fault
+       caught in a whole run of its configuration.
+   * - R35
+     - The 30 fF wire estimates in the top level were ideal elements, which a
+       macro's LVS against it cannot match.
+     - medium
+     - The estimate is ``bench/parts/sespa_top_wires.spice``, which every
+       whole-amplifier bench includes; ``spice/sespa.spice`` holds no ideal
+       element.
+     - ``tests/test_assemblies.py``; every whole-amplifier bench.

@@ -84,24 +84,30 @@ def share_lines(result):
 
 
 def test_largest_shares_known_answer(tmp_path):
-    # 0.4 and 0.3 uV of 0.5 uV total: 64 % and 36 % of the power
+    # 0.4 uV of 0.5 uV total is 64 % of the power; the three fingers of one
+    # device (0.2, 0.1 and 0.1 uV, one with drain and source swapped) together
+    # 16 + 4 + 4 = 24 %
     result, _ = run(tmp_path, GOOD)
     assert result.returncode == 0, result.stderr
     lines = share_lines(result)
     assert "64.0 %" in lines[0] and "sespa_core X7 (extracted)" in lines[0]
-    assert "36.0 %" in lines[1] and "d=fnp g=inp s=tail" in lines[1]
-    assert "w=20 l=0.5" in lines[1]
+    assert "24.0 %" in lines[1] and "3 fingers like sespa_core X3 (extracted)" in lines[1]
+    assert "d=fnp g=inp s=tail" in lines[1] and "w=20 l=0.5" in lines[1]
     assert "sespa_bias xmp2 (schematic)" in lines[2]
     # parts of a device (.id, .1overf) and of a resistor (_thermal) are not devices
     assert len(lines) == 4
 
 
 def test_largest_share_first_in_either_order(tmp_path):
+    # X3 and X7 exchange their noise: the fingers (0.4, 0.1, 0.1 uV) now lead
     swapped = open(os.path.join(CASES, "noise_devices.txt")).read()
     swapped = swapped.replace("x3.", "x9.").replace("x7.", "x3.").replace("x9.", "x7.")
+    swapped = swapped.replace("x3.msky130_fd_pr__pfet_01v8", "x3.msky130_fd_pr__nfet_01v8_lvt")
+    swapped = swapped.replace("x7.msky130_fd_pr__nfet_01v8_lvt", "x7.msky130_fd_pr__pfet_01v8")
     result, _ = run(tmp_path, GOOD, devices=swapped)
     lines = share_lines(result)
-    assert "64.0 %" in lines[0] and "X3 (extracted)" in lines[0]
+    assert "72.0 %" in lines[0] and "3 fingers like sespa_core X3 (extracted)" in lines[0]
+    assert "16.0 %" in lines[1] and "sespa_core X7 (extracted)" in lines[1]
 
 
 @pytest.mark.parametrize("devices", [

@@ -107,8 +107,8 @@ def subcircuit_lines(cells):
     return found
 
 
-def describe(path, cells):
-    """The device's terminals, size and view, from the netlists of the run."""
+def device_line(path, cells):
+    """(cell, view, words) of the device's element line in the run's netlists, or None."""
     parts = path.lower().split(".")
     cell = BLOCKS.get(parts[1]) if len(parts) > 2 and parts[0] == "xdut" else None
     lines = cells.get(cell, []) if cell else []
@@ -117,17 +117,47 @@ def describe(path, cells):
     for line in lines:
         words = line.split()
         if words[0].lower() == inside:
-            nodes = [word for word in words[1:] if "=" not in word]
-            sizes = [word for word in words[1:] if word.lower().startswith(("w=", "l="))]
-            terminals = " ".join(f"{pin}={net}" for pin, net in zip("dgsb", nodes[:4]))
-            return f"{cell} {words[0]} ({view}), {nodes[-1]} {' '.join(sizes)}, {terminals}"
-    return f"{path} (not found in the run's netlists)"
+            return cell, view, words
+    return None
 
 
-def largest_shares(total, devices, count=LARGEST):
-    """The devices that give most of the output noise power, largest first."""
-    shares = sorted(((value / total) ** 2 * 100, path) for path, value in devices.items())
-    return [(share, path) for share, path in reversed(shares)][:count]
+def describe(path, cells):
+    """The device's terminals, size and view, from the netlists of the run."""
+    found = device_line(path, cells)
+    if found is None:
+        return f"{path} (not found in the run's netlists)"
+    cell, view, words = found
+    nodes = [word for word in words[1:] if "=" not in word]
+    sizes = [word for word in words[1:] if word.lower().startswith(("w=", "l="))]
+    terminals = " ".join(f"{pin}={net}" for pin, net in zip("dgsb", nodes[:4]))
+    return f"{cell} {words[0]} ({view}), {nodes[-1]} {' '.join(sizes)}, {terminals}"
+
+
+def likeness(path, cells):
+    """What the fingers of one drawn device share: cell, model, L, gate, bulk and
+    the two channel nets in either order. Extraction makes each finger a device
+    of its own; a device not found stands alone."""
+    found = device_line(path, cells)
+    if found is None:
+        return ("alone", path)
+    cell, _, words = found
+    nodes = [word.lower() for word in words[1:] if "=" not in word]
+    length = [word.lower() for word in words[1:] if word.lower().startswith("l=")]
+    if len(nodes) < 5:
+        return ("alone", path)
+    drain, gate, source, bulk = nodes[:4]
+    return (cell, nodes[-1], tuple(length), gate, bulk, frozenset((drain, source)))
+
+
+def largest_shares(total, devices, cells, count=LARGEST):
+    """The devices that give most of the output noise power, largest first, the
+    fingers of one drawn device taken together: (share in %, fingers, first path)."""
+    groups = {}
+    for path in sorted(devices):
+        power = (devices[path] / total) ** 2 * 100
+        share, fingers, first = groups.get(likeness(path, cells), (0.0, 0, path))
+        groups[likeness(path, cells)] = (share + power, fingers + 1, first)
+    return sorted(groups.values(), key=lambda group: (-group[0], group[2]))[:count]
 
 
 def main(argv=None):
@@ -148,8 +178,9 @@ def main(argv=None):
     except NoiseError as error:
         print(f"sespa_noise: {error}", file=sys.stderr)
         return 1
-    for share, path in largest_shares(total, devices):
-        print(f"# {share:5.1f} % of the noise power at 1 MHz: {describe(path, cells)}")
+    for share, fingers, path in largest_shares(total, devices, cells):
+        together = f"{fingers} fingers like " if fingers > 1 else ""
+        print(f"# {share:5.1f} % of the noise power at 1 MHz: {together}{describe(path, cells)}")
     shares = sampled_shares(celsius, output_rms, reset_rms)
     total = math.sqrt(sum(value ** 2 for value in shares.values()))
     print(f"input_1mhz_nv = {density * 1e9:.4f}")
