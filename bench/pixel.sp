@@ -51,7 +51,9 @@ xadc voutp voutn holdp holdn phi2 vdd 0 sespa_adc_model
 set num_threads=1
 if $start_found = 1
   save v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2) v(gain4) v(vdd)
-  tran 0.1n 4200n 0 0.1n
+  * the longest step is that of settle, whose 0.8 mV limit is five times
+  * tighter than the 4 mV of the staircase rows
+  tran 0.1n 4200n 0 0.2n
 
   let ind = v(vinp) - v(vinn)
   let outd = v(voutp) - v(voutn)

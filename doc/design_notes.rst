@@ -344,6 +344,15 @@ the mend needs a change in the core as well. The follower was not taken into
 this revision, which keeps the lvt diode from vdd, and the crossing stands in
 ``signoff/pending`` with its figure.
 
+The later revision for the margins (design review R24) mended it in the core:
+the sources and every vpsrc copy half as wide again (W = 750 um in 60
+fingers), which gives the sources a lower Vdsat, MP1 retrimmed to 1.16 um,
+and MK1 a standard-vt device of 4/4.8 um, near square, so that vcasn follows
+the Vdsat of the sinks over the corners. ``make crossings`` of that revision
+reads 52.1 mV at ff_hot_lowv, 89.3 mV at ff_cold_rchigh and 52.4 mV at
+ss_cold_rclow, and the headroom row in ``signoff/sespa_leaves.toml`` holds at
+the five corners (52.4 mV at ss_cold the least).
+
 dcgain search under mismatch
 ----------------------------
 
@@ -901,3 +910,53 @@ in six parallel units, and power_budget stands in ``signoff/pending`` at
 effect (PMOS devices each in a well of its own, and no such choice for the
 NMOS), or a CMFB share large enough that a few per cent of tail and sink
 current no longer moves the common mode.
+
+Slow tail after the large step
+------------------------------
+
+The datasheet called the error tail after the fast x4 settling, some
+microvolts from 60 ns on, the doublet of the gain boosting. A booster doublet
+would lie near the booster's unity-gain frequency, with a time constant near
+1.5 ns, not the 18 ns to 50 ns that ``settle`` fits to the tail
+(``tail_tau_ns``, 60 ns to 200 ns after phi2 rises), so the claim was not
+shown. Scratch runs of the settle deck, each with one bias line of the core
+held by 1 uF to ground, traced the tail to the bias lines that the step kicks
+through the gate-drain capacitance of the core's current sources. On the
+design before the wider input pair, at tt, holding vpsrc removed the tail and
+holding vnsnk did not. On this revision, at ss_hot with every cell extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held by 1 uF
+     - Error at 80 ns
+     - Error at 45 ns
+     - Tail
+   * - nothing (the sign-off run)
+     - 8.2 uV
+     - 0.323 mV
+     - -24.3 uV at 60 ns, 18.0 ns
+   * - vnsnk
+     - 0.61 uV
+     - 0.331 mV
+     - changes sign, no single pole
+   * - vtail
+     - 2.7 uV
+     - 0.314 mV
+     - changes sign, no single pole
+   * - vpsrc
+     - 10.3 uV
+     - 0.326 mV
+     - -26.1 uV at 60 ns, 19.6 ns
+   * - vcasp
+     - 8.0 uV
+     - 0.321 mV
+     - -23.3 uV at 60 ns, 18.1 ns
+
+With the sources half as wide again and vpsrc driven by their wider reference,
+the sink line vnsnk, then the tail line, now carry most of it: the step moves
+the sink and tail drains, their gate-drain capacitance kicks the two bias
+lines, and the output common mode that follows them while they recover
+leaves a differential error through the small differences of the two sides.
+The tail is far below the 0.8 mV limit at 80 ns at every corner, and the
+datasheet now names its source instead of the doublet.

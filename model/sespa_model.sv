@@ -72,6 +72,11 @@ module sespa_model (
   always @(posedge phi2) begin
     beta  = x4 ? BETA_X4  : BETA_X1;
     tau   = x4 ? TAU_X4   : TAU_X1;
+    // a step to a larger output settles more slowly (x4 only), held at the
+    // ends of the fitted gain range
+    if (x4)
+      tau = tau * (1.0 + LEVEL_SLOWING_X4 * (target > GAIN_SPAN ? GAIN_SPAN :
+            (target < -GAIN_SPAN ? -GAIN_SPAN : target)) ** 2);
     slew  = x4 ? SLEW_X4  : SLEW_X1;
     share = x4 ? SHARE_X4 : SHARE_X1;
     delay = x4 ? DELAY_X4 : DELAY_X1;

@@ -213,6 +213,33 @@ def test_doublet_known(tmp_path, weight):
     assert found_weight == pytest.approx(weight, rel=0.05)
 
 
+def test_large_step_time_constant_known(tmp_path):
+    phase = one_phase(tmp_path / "w.txt", settling(0.6, -0.6, tau=4.4 * NS))
+    assert fit.large_step_time_constant(phase) == pytest.approx(4.4 * NS, rel=2e-3)
+    falling = one_phase(tmp_path / "f.txt", settling(-0.6, 0.6, tau=4.4 * NS))
+    assert fit.large_step_time_constant(falling) == pytest.approx(4.4 * NS, rel=2e-3)
+
+
+def test_large_step_time_constant_refuses_a_sign_change(tmp_path):
+    def ringing(time):
+        return 0.6 - 1.2 * np.exp(-time / TAU) * np.cos(time / (3 * NS))
+    with pytest.raises(fit.FitError, match="changes sign"):
+        fit.large_step_time_constant(one_phase(tmp_path / "w.txt", ringing))
+
+
+def test_level_term_known():
+    # 4.4 ns at 0.6 V against 4 ns: 1 + K 0.36 = 1.1
+    assert fit.level_term(4.4 * NS, 4 * NS, 0.6, 0.8) == pytest.approx(0.1 / 0.36)
+    assert fit.level_term(4.4 * NS, 4 * NS, -0.6, 0.8) == pytest.approx(0.1 / 0.36)
+    assert fit.level_term(3.8 * NS, 4 * NS, 0.6, 0.8) < 0
+
+
+@pytest.mark.parametrize("tau_large, level", [(4.4 * NS, 0.05), (1 * NS, 0.6)])
+def test_level_term_refuses(tau_large, level):
+    with pytest.raises(fit.FitError):
+        fit.level_term(tau_large, 4 * NS, level, 0.8)
+
+
 def test_doublet_needs_a_long_phase(tmp_path):
     phase = one_phase(tmp_path / "w.txt", settling(0.1, -0.05), length=97 * NS)
     with pytest.raises(fit.FitError, match="too short"):
@@ -391,7 +418,7 @@ PLAIN_TERMS = {
     "GAIN_DB_4": 0.0, "GAIN_DB_5": 0.0, "GAIN_DB_6": 0.0, "BETA_X4": 0.2, "BETA_X1": 0.5,
     "TAU_X4": TAU, "SHARE_X4": 0.0, "DELAY_X4": 0.0, "TAU_X1": 2 * NS, "SHARE_X1": 0.0,
     "DELAY_X1": 0.0, "SWING_LOW": -1.7, "SWING_HIGH": 1.7, "SLEW_X4": 1e3 / NS,
-    "SLEW_X1": 1e3 / NS, "DOUBLET_TAU": 30 * NS, "DOUBLET_WEIGHT": 0.0,
+    "SLEW_X1": 1e3 / NS, "DOUBLET_TAU": 30 * NS, "DOUBLET_WEIGHT": 0.0, "LEVEL_SLOWING_X4": 0.0,
 }
 
 
@@ -407,6 +434,14 @@ def test_model_single_pole(tmp_path):
     errors = fit.errors_at(phase, {"20ns": 20 * NS, "40ns": 40 * NS})
     assert errors["20ns"] == pytest.approx(0.8 * math.exp(-5), rel=2e-3)
     assert errors["40ns"] == pytest.approx(0.8 * math.exp(-10), rel=2e-3)
+
+
+def test_model_time_constant_grows_with_the_level(tmp_path):
+    # the step ends at 0.8 V: 4 ns (1 + 0.25 * 0.64) = 4.64 ns
+    phase = model_step(tmp_path, LEVEL_SLOWING_X4=0.25)
+    errors = fit.errors_at(phase, {"20ns": 20 * NS, "40ns": 40 * NS})
+    assert errors["20ns"] == pytest.approx(0.8 * math.exp(-20 / 4.64), rel=2e-3)
+    assert errors["40ns"] == pytest.approx(0.8 * math.exp(-40 / 4.64), rel=2e-3)
 
 
 def test_model_share_and_delay(tmp_path):

@@ -203,6 +203,13 @@ def fit_terms(levels_path, loop_path, steps_path):
     terms["SLEW_X1"] = fit.slew_rate(phases[X1_LARGE], terms["TAU_X1"], terms["DELAY_X1"],
                                      target(X1_LARGE, GAIN_X1))
 
+    # The large step settles more slowly than the small ones once its slewing
+    # is over; the model's time constant grows with the square of the output
+    # level, by the term fitted from the large step between 20 ns and 45 ns.
+    terms["LEVEL_SLOWING_X4"] = fit.level_term(fit.large_step_time_constant(phases[X4_LARGE]),
+                                           terms["TAU_X4"], phases[X4_LARGE].final,
+                                           terms["GAIN_SPAN"])
+
     # The slow tail is fitted on a large step, because the slewing of a large
     # step moves the output common mode and the bias lines, whose recovery a
     # small step never shows.

@@ -18,6 +18,8 @@ SLOPE_SPAN = 0.5e-9
 SLEW_WINDOW = (0.1, 0.5)
 OUTPUT_LEAD = 1e-9
 SWING_SHORT = 0.98
+LARGE_WINDOW = (20e-9, 45e-9)
+LEVEL_FLOOR = 0.5
 
 
 class FitError(Exception):
@@ -203,6 +205,36 @@ def slew_rate(phase, tau, delay, target):
         guess = (low + high) / 2
         low, high = (guess, high) if math.tanh(guess) > ratio * guess else (low, guess)
     return error / (tau * low)
+
+
+def large_step_time_constant(phase, window=LARGE_WINDOW):
+    """Time constant of a large step's error from 20 ns to 45 ns after the
+    phase start, where the slewing is over and the error still stands well
+    above the slow tail: a straight-line fit of the log of the error."""
+    inside = (phase.time >= window[0]) & (phase.time <= window[1])
+    time, error = phase.time[inside], phase.error[inside]
+    if time.size < FAST_POINTS:
+        raise FitError(f"the phase at {phase.start:.6e} s holds too few points from "
+                       f"{window[0] * 1e9:.0f} ns to {window[1] * 1e9:.0f} ns")
+    if np.any(error == 0) or np.any(np.sign(error) != np.sign(error[0])):
+        raise FitError(f"the error of the phase at {phase.start:.6e} s changes sign from "
+                       f"{window[0] * 1e9:.0f} ns to {window[1] * 1e9:.0f} ns")
+    slope, _ = np.polyfit(time, np.log(np.abs(error)), 1)
+    if slope >= 0:
+        raise FitError(f"the error of the phase at {phase.start:.6e} s does not decay")
+    return -1 / slope
+
+
+def level_term(tau_large, tau, level, span):
+    """K of the time constant tau (1 + K min(level, span)^2) that a step to an
+    output level takes, from the small-step tau and a large step's."""
+    if abs(level) < 0.1:
+        raise FitError(f"a large step that ends at {level:+.3f} V cannot give the level term")
+    term = (tau_large / tau - 1) / level ** 2
+    if 1 + term * span ** 2 < LEVEL_FLOOR:
+        raise FitError(f"the large step's time constant {tau_large * 1e9:.3f} ns against "
+                       f"{tau * 1e9:.3f} ns would shorten a full-scale step's by more than half")
+    return term
 
 
 def doublet(phase, tau, step):
