@@ -960,3 +960,25 @@ lines, and the output common mode that follows them while they recover
 leaves a differential error through the small differences of the two sides.
 The tail is far below the 0.8 mV limit at 80 ns at every corner, and the
 datasheet now names its source instead of the doublet.
+
+Model agreement where the large step still settles
+--------------------------------------------------
+
+With the model's slow pole and doublet fitted on its own large x4 step (design
+review R22), the whole ``signoff run signoff/sespa.toml`` on every extracted
+cell read model_agreement_30ns from 9.9 % (ss_cold) to 34.0 % (ff_hot) and
+model_agreement_45ns from 29.8 % to 70.6 % (ss_hot_rclow), against at most
+25 %: the model settled faster than the transistors. At tt its error was 0.84
+against 1.16 mV at 30 ns and 0.019 against 0.031 mV at 45 ns. The large
+step's error falls with about 4.1 ns from 20 ns to 45 ns, where the small
+steps that give the model its time constant settle with 3.88 ns; over eleven
+time constants the 6 % difference is nearly a factor of two. The doublet,
+fitted from 62 ns on, could not take it up.
+
+The model's time constant now grows with the square of the output level it
+settles to, tau (1 + K v^2) with v held within the fitted gain range, and K
+(LEVEL_SLOWING_X4) is fitted from the large step's error between 20 ns and
+45 ns against the small-step time constant. ``signoff sim signoff/sespa.toml
+model --corner tt`` then reads 4.6 % at 30 ns and 6.5 % at 45 ns, and the
+settle_model and model_agreement rows are unchanged in kind (0.0015 mV
+against 0.8 mV). The five corners are in the sign-off run of the results table.

@@ -72,9 +72,30 @@ each of which must make a passing row fail:
 | `input_dummy_drain` | sespa_core | a dummy's drain drawn onto the input net | LVS |
 | `dummy_on_summing_node` | sespa_gain | a dummy unit's top plate drawn onto a summing node | LVS |
 
-@@CELLS@@
+Outside CI, `make crossings` runs each block's shortest bench at the
+specification's crossings that the locked corners leave out, and at sf and fs
+at 85 C and -40 C with 1.71 V for the common-mode balance, and writes
+`doc/crossings.rst` (the report of these sources, every cell extracted; it
+took @@CROSSTIME@@ beside the other runs of this revision). Every locked row
+of the benches run there is met, and cm_error stays within ±20 mV at every
+crossing (-19.3 mV at sf_cold the nearest). The headroom row now holds at the
+three crossings of the locked ranges (52.1 mV at ff_hot_lowv, where the last
+revision left 19.1 mV), but not at the skewed ones: 16.8 mV at fs_hot on the
+vcasp diode MP1, 47.1 mV at sf_cold and 48.0 mV at sf_hot, which stand in
+`signoff/pending`.
 
-@@SWEEPS@@
+`make mismatch` (settle, dcgain and startup over 30 samples at tt) and `make
+sfdr` (the model's linearity) were not rerun for this revision:
+`doc/mismatch.rst` and `doc/linearity.rst` are the reports of the revision
+before the wider input pair and the drawn gain network and drivers, made with
+the core alone extracted. The offset rows of this revision come from the 30
+samples of the sign-off run.
+
+What is not met stands in `signoff/pending`, which CI prints: power_budget,
+out of reach after three recorded attempts; the headroom at the skewed
+crossings; and one tool row. `doc/design_review.rst` keeps the design review
+with the test that covers each finding, and `doc/design_notes.rst` the
+failures met on the way.
 
 ## Set-up
 
