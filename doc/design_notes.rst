@@ -981,4 +981,14 @@ settles to, tau (1 + K v^2) with v held within the fitted gain range, and K
 45 ns against the small-step time constant. ``signoff sim signoff/sespa.toml
 model --corner tt`` then reads 4.6 % at 30 ns and 6.5 % at 45 ns, and the
 settle_model and model_agreement rows are unchanged in kind (0.0015 mV
-against 0.8 mV). The five corners are in the sign-off run of the results table.
+against 0.8 mV). The whole sign-off run of the results table gives, at 30 ns
+and 45 ns: tt 4.6 % and 6.5 %, ff_hot 3.1 % and 36.0 %, ss_hot 20.6 % and
+43.6 %, ss_hot_rclow 40.9 % and 75.4 %, ss_cold 56.4 % and 52.2 %. At ss_cold
+the term came out negative (-0.15): the model bench's large step, from a
+-0.6 V sample, settles faster there than its small steps, while the settle
+row's step from a held -0.8 V sample is slower, so one level term does not
+describe both. At the hot corners the transistors' error at 45 ns holds the
+recovery of the bias lines (Slow tail after the large step), which the model
+does not carry. Both rows stand in ``signoff/pending`` after these two
+attempts; a third would fit the term on a step like the settle row's, with
+the bias-line recovery as a second slow pole.

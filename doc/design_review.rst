@@ -268,7 +268,8 @@ or in ``signoff/sespa_leaves.toml`` where a bench probes devices by name.
        and transistors at 30 ns and 45 ns in percent of the transistors'
        error.
      - model_agreement_30ns and model_agreement_45ns, at most 25 %, at every
-       corner; ``tests/test_model.py`` for the percentage.
+       corner; ``tests/test_model.py`` for the percentage. Unmet after two
+       attempts, and listed in ``signoff/pending``.
    * - R23
      - The pcas booster's unity-gain frequency was 1.28 times the x1
        closed-loop bandwidth at ss_hot_rclow, against the plan's 1.5.

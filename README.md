@@ -29,7 +29,17 @@ CI:
 | `signoff/sespa_gain.toml` | the gain network: DRC, LVS, its summing-node capacitance, a planted layout fault | extracted |
 | `signoff/sespa_phases.toml` | the switch drivers: DRC, LVS, the phase order, a planted fault in schematic and layout | extracted, with the gain network's schematic as load |
 
-@@VERDICTS@@
+The whole `signoff run signoff/sespa.toml` of the results table, on these
+sources outside CI, met every locked row of the specification at the five
+corners on the extracted cells; no cell is simulated from its SPICE netlist.
+Its spec check failed on three rows of the project's own, all on the pending
+list: power_budget (out of reach after three recorded attempts) and
+model_agreement_30ns and _45ns (two attempts so far). The outcome of its four planted faults on these sources is not recorded
+here: that part of the run was still going when this was written.
+The
+configurations `sespa_leaves`, `sespa_core`, `sespa_bias`, `sespa_gain` and
+`sespa_phases` ended in SIGNOFF PASS in `make test` on these sources, each
+planted fault caught.
 
 The settle row is the step after the reset in phi1, from a -0.8 V sample held
 on the ADC load to a +0.8 V sample, timed from the 50 % point of phi2 at the
@@ -39,7 +49,36 @@ signoff writes to `build/signoff/sespa/spec/values.csv` (and
 nearest the limit over the five corners, the offset rows over 30 fixed-seed
 mismatch samples at tt.
 
-@@RESULTS@@
+| Row | Limit | Worst | Unit | Where | View |
+|---|---|---|---|---|---|
+| settle | at most 0.8 | 0.0091 | mV | ss_hot_rclow | extracted cells |
+| settle_45ns (stretch) | at most 0.8 | 0.32 | mV | ss_hot | extracted cells |
+| dc_gain | at least 74 | 87.0 | dB | ss_hot | extracted cells |
+| phase_margin_x1 | at least 55 | 85.4 | deg | ff_hot | extracted cells |
+| offset_sigma | at most 2.5 | 1.51 | mV | tt, sigma of 30 samples | extracted cells |
+| noise | at most 10 | 8.61 | nV/rtHz | ss_hot_rclow | extracted cells |
+| sampled_noise (stretch) | no limit | 117.9 | uV | ss_hot_rclow | extracted cells |
+| power | at most 4.6 | 3.23 | mW | tt | extracted cells |
+| function | at most 4 | 0.27 | mV | ss_hot_rclow | extracted cells |
+| function_typical | at most 4 | 0.28 | mV | tt | extracted cells |
+| startup | at most 4 | 0.45 | mV | ss_hot_rclow | extracted cells |
+| cmfb_stability | at least 45 | 99.2 | deg | ss_cold | extracted cells |
+| booster_stability | at least 45 | 53.3 | deg | tt | leaf schematics with extracted wiring |
+| booster_above_bandwidth | at least 1 | 1.86 |  | ff_hot | leaf schematics with extracted wiring |
+| booster_below_folding_pole | at least 1 | 3.9 |  | ss_cold | leaf schematics with extracted wiring |
+| settle_model | at most 0.8 | 0.0017 | mV | ff_hot | model |
+| model_agreement | at most 0.3 | 0.0076 | mV | ss_hot_rclow | model against extracted cells |
+| sfdr (stretch) | at least 70 | 87.3 | dB | ss_hot_rclow | model |
+| cm_error (project row) | within ±20 | -16.4 | mV | ss_cold | extracted cells |
+| noise_margin (project row) | at most 8.8 | 8.61 | nV/rtHz | ss_hot_rclow | extracted cells |
+| offset_margin (project row) | at most 1.75 | 1.51 | mV | tt, sigma of 30 samples | extracted cells |
+| booster_margin (project row) | at least 1.5 | 1.86 |  | ff_hot | leaf schematics with extracted wiring |
+| power_budget (project row) | at most 2.9 | 3.23 (unmet) | mW | tt | extracted cells |
+| model_agreement_30ns (project row) | at most 25 | 56.4 (unmet) | % | ss_cold | model against extracted cells |
+| model_agreement_45ns (project row) | at most 25 | 75.4 (unmet) | % | ss_hot_rclow | model against extracted cells |
+| phase_early (project row) | at least 0.5 | 0.98 | ns | ff_hot | extracted cells |
+| phase_late (project row) | at least 1 | 1.37 | ns | ss_hot | extracted cells |
+| headroom (project row) | at least 50 | 52.4 | mV | ss_cold | leaf schematics with extracted wiring |
 
 The project's own rows: cm_error (design review R14) is the output common mode
 from vcm where phi2 falls, after ten periods that bring the CMFB to its
@@ -76,9 +115,12 @@ Outside CI, `make crossings` runs each block's shortest bench at the
 specification's crossings that the locked corners leave out, and at sf and fs
 at 85 C and -40 C with 1.71 V for the common-mode balance, and writes
 `doc/crossings.rst` (the report of these sources, every cell extracted; it
-took @@CROSSTIME@@ beside the other runs of this revision). Every locked row
-of the benches run there is met, and cm_error stays within ±20 mV at every
-crossing (-19.3 mV at sf_cold the nearest). The headroom row now holds at the
+took 178 min with five workers, beside the other runs of this revision).
+Every locked row of the benches run there is met where the bench gave a
+figure, and cm_error stays within ±20 mV at every crossing (-19.3 mV at
+sf_cold the nearest). dcgain gave no figure at sf_hot and fs_hot: its DC
+solution fell back on gmin stepping and ngspice ran past the 30-minute
+time-out, which the report keeps as a miss and `signoff/pending` lists. The headroom row now holds at the
 three crossings of the locked ranges (52.1 mV at ff_hot_lowv, where the last
 revision left 19.1 mV), but not at the skewed ones: 16.8 mV at fs_hot on the
 vcasp diode MP1, 47.1 mV at sf_cold and 48.0 mV at sf_hot, which stand in
@@ -92,8 +134,8 @@ the core alone extracted. The offset rows of this revision come from the 30
 samples of the sign-off run.
 
 What is not met stands in `signoff/pending`, which CI prints: power_budget,
-out of reach after three recorded attempts; the headroom at the skewed
-crossings; and one tool row. `doc/design_review.rst` keeps the design review
+out of reach after three recorded attempts; the headroom and the dcgain
+figure at the skewed crossings; and one tool row. `doc/design_review.rst` keeps the design review
 with the test that covers each finding, and `doc/design_notes.rst` the
 failures met on the way.
 
@@ -109,7 +151,16 @@ Two commands do all the set-up on a machine with the tools below:
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN
 means that all that failed stands in `signoff/pending`.
 
-@@CI@@
+CI runs `.ci/run`, which installs what it needs, builds the netlists from the
+schematics and the layout, and calls `make test`. CI was not run on these
+sources: with every cell extracted, the whole run of `signoff/sespa.toml`
+outside CI took 68 min for its spec check alone (4058 s) on 8 cores (its last minutes beside the end of
+`make crossings`), so a CI run is expected to take more than the 30 minutes
+it aims at, and its wall time stands in `signoff/pending` until it is
+measured. The other five configurations take under two minutes each. The
+`model` bench takes 8 to 20 minutes at a corner with every cell extracted,
+and the planted fault of the model rows runs it again at every corner; the
+`boost` bench about 15 minutes at a corner.
 
 ![typical pixel staircase](doc/staircase.png)
 
