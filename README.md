@@ -34,8 +34,12 @@ sources outside CI, met every locked row of the specification at the five
 corners on the extracted cells; no cell is simulated from its SPICE netlist.
 Its spec check failed on three rows of the project's own, all on the pending
 list: power_budget (out of reach after three recorded attempts) and
-model_agreement_30ns and _45ns (two attempts so far). The outcome of its four planted faults on these sources is not recorded
-here: that part of the run was still going when this was written.
+model_agreement_30ns and _45ns (two attempts so far). Of its four planted faults, booster_pair_length (booster_above_bandwidth
+0.63 to 0.78), pcas_pair_on_fold (booster_below_folding_pole 0.45 to 0.53)
+and p1e_from_late_phase (phase_early 0.20 to 0.30 ns) were caught at every
+corner in that run; bias_mirror_length, which reruns the model bench at every
+corner, was still running when this was written, and its outcome on these
+sources is not recorded here.
 The
 configurations `sespa_leaves`, `sespa_core`, `sespa_bias`, `sespa_gain` and
 `sespa_phases` ended in SIGNOFF PASS in `make test` on these sources, each
