@@ -37,9 +37,12 @@ list: power_budget (out of reach after three recorded attempts) and
 model_agreement_30ns and _45ns (two attempts so far). Of its four planted faults, booster_pair_length (booster_above_bandwidth
 0.63 to 0.78), pcas_pair_on_fold (booster_below_folding_pole 0.45 to 0.53)
 and p1e_from_late_phase (phase_early 0.20 to 0.30 ns) were caught at every
-corner in that run; bias_mirror_length, which reruns the model bench at every
-corner, was still running when this was written, and its outcome on these
-sources is not recorded here.
+corner in that run. bias_mirror_length was not caught there: under the
+slip the model bench's fit stops on a small step that no longer settles as
+one pole, so settle_model gives no value instead of failing (it is caught by
+bias_currents in `signoff/sespa_bias.toml`), and it stands in
+`signoff/pending`. The run ended in SIGNOFF FAIL for that reason and the
+three unmet project rows; it took 114 min on 8 cores.
 The
 configurations `sespa_leaves`, `sespa_core`, `sespa_bias`, `sespa_gain` and
 `sespa_phases` ended in SIGNOFF PASS in `make test` on these sources, each
@@ -138,8 +141,9 @@ the core alone extracted. The offset rows of this revision come from the 30
 samples of the sign-off run.
 
 What is not met stands in `signoff/pending`, which CI prints: power_budget,
-out of reach after three recorded attempts; the headroom and the dcgain
-figure at the skewed crossings; and one tool row. `doc/design_review.rst` keeps the design review
+out of reach after three recorded attempts; model_agreement_30ns and _45ns;
+the bias_mirror_length fault in the whole run; the headroom and the dcgain
+figure at the skewed crossings; the CI wall time; and one tool row. `doc/design_review.rst` keeps the design review
 with the test that covers each finding, and `doc/design_notes.rst` the
 failures met on the way.
 
