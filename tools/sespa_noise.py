@@ -155,8 +155,9 @@ def largest_shares(total, devices, cells, count=LARGEST):
     groups = {}
     for path in sorted(devices):
         power = (devices[path] / total) ** 2 * 100
-        share, fingers, first = groups.get(likeness(path, cells), (0.0, 0, path))
-        groups[likeness(path, cells)] = (share + power, fingers + 1, first)
+        key = likeness(path, cells)
+        share, fingers, first = groups.get(key, (0.0, 0, path))
+        groups[key] = (share + power, fingers + 1, first)
     return sorted(groups.values(), key=lambda group: (-group[0], group[2]))[:count]
 
 
