@@ -58,10 +58,14 @@ Operation
 In phi1 the summing nodes are reset to vcmi on the early phase p1e, the
 bottom plates of Cs track the input on the late phase p1, and the outputs are
 reset to vcm. p1e falls at least 0.5 ns before p1, so the sampling instant does
-not depend on the signal, and p1 falls at least 1 ns before phi2 rises. In phi2
-the bottom plates of the two sides are shorted together, and the sampled
-differential charge moves onto Cf, so the output is (Cs/Cf)(vinp - vinn). The
-ADC samples the output at the falling edge of phi2.
+not depend on the signal. With the 3.5 ns gap of the operating conditions, p1
+falls at least 1 ns before phi2 rises. p1 follows phi1 alone, so a 3 ns gap
+takes 0.5 ns off that margin and leaves less than 1 ns at ss_hot, where the
+sign-off run gives 1.367 ns (phase_late). The 3 ns case was not simulated.
+
+In phi2 the bottom plates of the two sides are shorted together, and the
+sampled differential charge moves onto Cf, so the output is
+(Cs/Cf)(vinp - vinn). The ADC samples the output at the falling edge of phi2.
 
 .. list-table::
    :header-rows: 1
@@ -70,17 +74,17 @@ ADC samples the output at the falling edge of phi2.
      - Cs per side
      - Cf per side
      - Gain
-     - Input load per side
    * - x4 (gain4 high)
      - 2.0 pF
      - 0.5 pF
      - 4
-     - 2.0 pF
    * - x1 (gain4 low)
      - 1.25 pF
      - 1.25 pF
      - 1
-     - 1.25 pF
+
+Each input pin is loaded by Cs and also by the bottom-plate, switch and wiring
+capacitance of the gain network, so its load is larger than Cs.
 
 The capacitors are 0.25 pF units of cap_mim_m3_1. Cx (three units per side)
 joins Cs in x4 and Cf in x1, so both ranges use the whole array. There is no
@@ -122,12 +126,27 @@ Operating conditions
      - 5
      -
      - MS/s
-   * - clock phases (50 % to 50 %) and gaps
+   * - phi1 high
      -
-     - 97 and 3
+     - 96.5
      -
      - ns
-   * - clock edges (10 % to 90 %), source resistance
+   * - gap from phi1 falling to phi2 rising
+     -
+     - 3.5
+     -
+     - ns
+   * - phi2 high
+     -
+     - 96.5
+     -
+     - ns
+   * - gap from phi2 falling to phi1 rising
+     -
+     - 3.5
+     -
+     - ns
+   * - clock edges (0 % to 100 %), source resistance
      -
      - 0.5, 100
      -
@@ -137,6 +156,9 @@ Operating conditions
      - 1.5
      -
      - pF
+
+The clock times are taken between 50 % points at the source, ahead of the
+100 Ohm, as ``bench/parts/clocks.spice`` applies them in every bench.
 
 The five sign-off corners span these conditions: tt at 1.8 V and 27 C; ss at
 1.71 V and -40 C (ss_cold) and at 1.71 V and 85 C (ss_hot), both with

@@ -335,6 +335,13 @@ or in ``signoff/sespa_leaves.toml`` where a bench probes devices by name.
      - The tail was traced to the recovery of the vpsrc bias line (design
        notes, Slow tail after the large step), and the datasheet says so.
      - settle at every corner prints tail_tau_ns and tail_60ns_uv.
+   * - R37
+     - The datasheet gave 3 ns clock gaps, where the benches apply 3.5 ns,
+       and Cs as the input load.
+     - low
+     - It gives the benches' clocks, the 3 ns case, and an input load above
+       Cs.
+     - phase_late at every corner.
 
 Review of the plan beyond the specification
 -------------------------------------------
