@@ -160,12 +160,12 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN
 means that all that failed stands in `signoff/pending`.
 
 CI runs `.ci/run`, which installs what it needs, builds the netlists from the
-schematics and the layout, and calls `make test`. CI was not run on these
-sources: with every cell extracted, the whole run of `signoff/sespa.toml`
-outside CI took 68 min for its spec check alone (4058 s) on 8 cores (its last minutes beside the end of
-`make crossings`), so a CI run is expected to take more than the 30 minutes
-it aims at, and its wall time stands in `signoff/pending` until it is
-measured. The other five configurations take under two minutes each. The
+schematics and the layout, and calls `make test`. On a clean clone of
+d678d2b with 8 cores and an empty HOME, `.ci/run` took 5599 s and exited 0,
+more than the 30 minutes it aims at, so its wall time stands in
+`signoff/pending`. Most of it is `signoff/sespa.toml` with every cell
+extracted, whose spec check took 2576 s and its faults 2664 s. The other five
+configurations take under two minutes each. The
 `model` bench takes 8 to 20 minutes at a corner with every cell extracted,
 and the planted fault of the model rows runs it again at every corner; the
 `boost` bench about 15 minutes at a corner.
