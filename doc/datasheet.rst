@@ -60,8 +60,9 @@ bottom plates of Cs track the input on the late phase p1, and the outputs are
 reset to vcm. p1e falls at least 0.5 ns before p1, so the sampling instant does
 not depend on the signal. With the 3.5 ns gap of the operating conditions, p1
 falls at least 1 ns before phi2 rises. p1 follows phi1 alone, so a 3 ns gap
-takes 0.5 ns off that margin and leaves less than 1 ns at ss_hot, where the
-sign-off run gives 1.367 ns (phase_late). The 3 ns case was not simulated.
+takes 0.5 ns off that margin and leaves less than 1 ns at ss_hot, where
+phase_late is 1.367 ns on the extracted cells in the sign-off run of
+``signoff/sespa.toml``. The 3 ns case was not simulated.
 
 In phi2 the bottom plates of the two sides are shorted together, and the
 sampled differential charge moves onto Cf, so the output is
